@@ -49,6 +49,7 @@ $(addprefix full-,$(KITS)): full-%: tool extract
 
 libs:
 	$(MAKE) $(addprefix full-,$(KITS))
+	CHALK_EVIDENCE_BUILD=$(abspath $(BUILD)) CHALK_EVIDENCE_RUN=full $(BUILD)/chalk_evidence --gtest_filter='*OffTheGrid*'
 	$(MAKE) sample
 	for kit in $(KITS); do \
 	    cp $(BUILD)/lib/$$kit/sample/$(LIBNAME).lib lib/$$kit/sample/$(LIBNAME).lib; \

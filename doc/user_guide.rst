@@ -10,10 +10,10 @@ Liberty file, runs ngspice on the netlist that ``signoff extract`` writes, and
 builds a new library from its measurements through the same writer. No number
 in a written table comes from a kit's table.
 
-The cells so far are ``inv_8``, ``buf_1``, ``nand2_1``, ``xnor2_1`` and
-``mux2i_1`` of ``sky130_fd_sc_hd`` and of ``sky130_fd_sc_hdll`` at the tt
-corner. Every cell, corner and requirement that is not built yet stands on
-``signoff/pending``.
+The cells so far are ``inv_8``, ``buf_1``, ``nand2_1``, ``xnor2_1``,
+``mux2i_1``, ``a2bb2o_1`` and ``o211a_1`` of ``sky130_fd_sc_hd`` and of
+``sky130_fd_sc_hdll`` at the tt corner. Every cell, corner and requirement
+that is not built yet stands on ``signoff/pending``.
 
 Building and running
 --------------------
@@ -366,7 +366,8 @@ whose sense changes with the state (the inputs of ``xnor2_1``, the select of
      - Run for
      - Gives
    * - ``switching``
-     - Every sensitizing state of every input, over the whole grid
+     - Every sensitizing state of every input, first at the five screening
+       points, then over the whole grid for the states kept
      - Delays, transitions and the switching capacitance
    * - ``held``
      - Every sensitizing state, over the slews, output clamped
@@ -390,7 +391,8 @@ whose sense changes with the state (the inputs of ``xnor2_1``, the select of
      - Everything ngspice printed, with a ``* block N: LABEL`` line before each
        block's output
    * - ``runs.log``
-     - Wall time, analysis time and model loads of each session, or its failure
+     - Wall time, analysis time and model loads of each session, or its
+       failure, and the screen of each input
    * - ``capacitance.csv``
      - Every capacitance case: cell, pin, side state (as a ``when``), edge,
        case (``switching``, ``held`` or ``insensitive``), slew, load, and for each of
@@ -464,6 +466,35 @@ simulated one.
 In the ``make libs`` run of 2026-12-19 (``build/char/*/tt/runs.log``), hd
 ``inv_8`` needed 14 loads up to 1.1353 pF and hdll ``inv_8`` 13 loads up to
 0.7943 pF. The midpoint sweep added no load in either kit.
+
+Screening side states
+~~~~~~~~~~~~~~~~~~~~~
+
+Before the grid is swept, every sensitizing state of an input that has one
+timing group without ``when`` is simulated at the four grid corners and the
+middle point (slew index 4 of 8, load index ``loads / 2``). A state is kept
+when, at one of these points or more and for either output edge, its delay is
+at least the slowest state's delay less 2 % of that delay's size (the size,
+because a delay can be negative at a slow ramp into a light load). Only the
+kept states are swept over the whole grid and the load midpoints. A ``when``
+group holds one state, so it is not screened. The screening runs are grid
+points and are not run again, so a screen that drops nothing adds no
+transient.
+
+In the ``make libs`` runs of 2026-12-20 the screen dropped no state of
+``mux2i_1``, ``a2bb2o_1`` or ``o211a_1`` in either kit (``runs.log``), so all
+34 sensitizing states were swept over the whole grid.
+
+A dropped state still counts for the pin's capacitance. Its five screening
+transients are switching cases and its held sweep is run, so the ranges span
+every case of every state. ``rise_capacitance`` and ``fall_capacitance`` come
+from the state that the table holds at the middle point, which the screen
+keeps; the cell fails if a dropped state turns out slower there. A screening
+run that fails fails its arc, as any failed measurement does. The screen of
+each input is printed under the cell's progress line and written to
+``runs.log``::
+
+    sky130_fd_sc_hd__mux2i_1 screen Y from A0: kept !A1&!S, A1&!S; dropped none
 
 Input capacitance
 ~~~~~~~~~~~~~~~~~
@@ -547,16 +578,31 @@ Checks
        pin's value taken from the state whose delay is greatest at the middle
        point; the Miller part against a second simulation with an ideal
        clamp; ``max_capacitance`` against a direct run; one model load a
-       session; every pin's capacitance off the grid against direct runs, for
-       both windows (R7: 5 % or 0.1 fF, worst case); the median error of
+       session; the table of an arc without ``when`` against one direct run
+       of each sensitizing state at one grid point, to show that it holds
+       the slowest; every pin's capacitance off the grid against direct
+       runs, in every side state and case (switching, held, insensitive),
+       for both windows (R7: 5 % or 0.1 fF, worst case); the median error of
        every pin against the kit's capacitance, for the sample and the
        committed full library (R8: 25 %, per kit and edge, with histograms in
        ``build/reports/capacitance-vs-kit-KIT.txt``); and, after sign-off,
        the netlists that sign-off simulated against the ones the
        characteriser included. ``CHALK_EVIDENCE_BUILD`` names another build
-       folder to read.
+       folder to read. ``reports/capacitance.md`` must name no miss and the
+       sha256 of both committed full libraries.
    * - ``scripts/check-pending``
      - A missing or garbled pending list, or an accuracy gate on it
+
+The CI sample carries only the cells of ``cells/ci-sample.txt``, so the off-grid
+gate of the full libraries runs in ``make libs``. With ``CHALK_EVIDENCE_RUN=full``
+the evidence binary reads ``BUILD/char/KIT/tt`` and ``BUILD/lib/KIT`` instead of
+the sample, refuses a built library that differs from the one under ``lib/``,
+and writes ``reports/capacitance.md`` (``CHALK_EVIDENCE_REPORT`` names another
+file). The report gives, for each kit and window, the count of cases, the worst
+case and its allowance, and the sha256 of the library it judged. In CI a test
+reads it and fails when it names a miss, when a section is missing, or when a
+committed full library no longer has the sha256 it names, so a library that is
+committed without its gate fails.
 
 Sign-off
 --------

@@ -87,6 +87,21 @@ TEST(CharWall, JudgesAgainstTheLongestJob)
     EXPECT_EQ(judge_wall(reversed, "96.1", "2"), 3);
 }
 
+TEST(CharWall, CountsCellLinesOnly)
+{
+    // Screens and parts left out follow their cell and carry no times
+    std::string screened = "a wall_s=40 analysis_s=60 model_loads=1\n"
+                           "a screen A1 kept 2 of 3 states, dropped B1=0\n"
+                           "b wall_s=30 analysis_s=40 model_loads=1\n"
+                           "arc b/A->Y left out: no line; deck d, log l\n"
+                           "capacitance of b pin A left out: no line; deck d, log l\n";
+    EXPECT_EQ(judge_wall(screened, "60", "2"), 0);
+    EXPECT_EQ(judge_wall(screened, "60.1", "2"), 3);
+
+    // Refuse a line of no known kind
+    EXPECT_EQ(judge_wall(analysis_bound + "stray text\n", "60", "2"), 1);
+}
+
 TEST(CharWall, FailsOnMissingOrGarbledInput)
 {
     EXPECT_EQ(judge_wall("", "10", "2"), 1);

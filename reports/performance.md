@@ -60,3 +60,20 @@ Measured with `valgrind --tool=callgrind` on `chalk-table fmt` of the same file,
 - `fmt` no longer frees its tree before exit.
 
 The output of `fmt` is the same byte for byte as that of the build before these changes, compared on the 21 kit libraries and the 13 libraries of `tests/cases` and `tests/cases/roundtrip`. Of the remaining work, the scanner takes about 28 %, the parser and its stack about 25 %, number checking in `validate` 16 % and `malloc` 10 %.
+
+# Characterisation wall time
+
+A characterisation runs one ngspice session a cell, and `--jobs N` runs N sessions at once. The plan's goal is a wall time of at most 1.2 times the larger of two bounds: the analysis time summed over every session and divided by N, and the longest session with its model load. The analysis time is ngspice's own `Total analysis time` of the session (`rusage time`), and a session's wall time runs from its start to its end, the model load included. `chalk-table char` writes both to `runs.log`, and `scripts/char-wall BUILD KIT JOBS` characterises `cells/study.txt` into `BUILD/char-wall/KIT-jobsJOBS`, times it and judges it. `scripts/char-wall --judge RUNS_LOG WALL JOBS` judges a run made another way.
+
+## Results
+
+The runs were made on 2026-12-20 between 07:20 and 07:46 UTC on the 8-processor machine of the parse benchmark, with the seven cells of `cells/study.txt`. Two helpers were building and testing with 2 processors each during the runs, so the load average stood between 3.7 and 8.2.
+
+| Kit | Workers | Run | Wall | Analysis / workers | Longest session | Ratio | Goal |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| hd | 8 | `scripts/char-wall build hd 8` | 299.1 s | 79.8 s | 298.8 s (`a2bb2o_1`) | 1.001 | met |
+| hdll | 8 | `make full-hdll JOBS=8`, judged with `--judge` | 317.3 s | 83.7 s | 311.4 s (`a2bb2o_1`) | 1.019 | met |
+| hd | 2 | `scripts/char-wall build hd 2` | 421.2 s | 320.0 s | 321.7 s (`a2bb2o_1`) | 1.309 | missed |
+| hdll | 2 | `scripts/char-wall build hdll 2` | 457.9 s | 346.5 s | 337.7 s (`a2bb2o_1`) | 1.321 | missed |
+
+With 8 workers every cell has its own worker, so the wall time is the longest session. With 2 workers the wall time is close to the sum of the session wall times over 2 (414 s for hd), and each session spends 12 to 60 s outside its analyses. Over the seven hd sessions that is 189 s, against 640 s of analysis. An ngspice run that loads the tt models and a netlist and solves one operating point took 10.8 s on the same machine, so the model loads account for about 75 s of it, and the rest goes to the `meas` and `echo` commands and the parsing of the control blocks. The goal stays on `signoff/pending` as `chalk:performance:char-wall` with the 2-worker figures.
