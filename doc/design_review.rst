@@ -39,10 +39,13 @@ First review
      - ``ebufn_2`` arcs taken from ``function`` alone: A's difference is true
        while Z floats, and TE_B has no sensitizing state, so the cell is lost.
      - high
-     - Not built yet: arcs with ``three_state``. The characteriser refuses a
-       cell with a ``three_state`` output instead of measuring it wrongly.
-     - ``hd:liberty:sky130_fd_sc_hd__ebufn_2/tt/present`` and its hdll twin,
-       ``chalk:R6:three-state-output``
+     - Arcs are enumerated from ``function`` with ``three_state``, over the
+       enabled states only. TE_B gets a ``three_state_enable`` and a
+       ``three_state_disable`` group, each output edge from the level of A
+       that gives it.
+     - ``HdArcs.EbufnEdgesComeFromTheirStates`` and its hdll twin,
+       ``ThreeStateRun``, ``ThreeStateCommand``; sign-off's ``arcs`` check
+       of ``ebufn_2`` in ``signoff/hd.toml`` and ``signoff/hdll.toml``
    * - 3
      - With all five capacitance attributes on a pin, OpenSTA uses only the
        ranges, so the study's three models would time alike.
@@ -69,10 +72,11 @@ First review
      - ``three_state_disable`` has no threshold crossing on a floating output,
        so its ``meas`` fails and ``ebufn_2`` would leave both libraries.
      - high
-     - Not built yet: the own disable-delay definition (output moves 10 % of
-       the swing against a resistor to the opposite rail) and its second
-       simulation.
-     - ``chalk:three-state-disable``
+     - The disable delay is the project's own: the time until Z, pulled
+       through 200 kΩ to the opposite rail, has moved 10 % of the swing
+       (``decks/disable.ctl``). A failed measurement drops only its arc.
+     - ``DisableRecords``, ``ThreeStateRun.OutputThatNeverMovesFailsItsDisableAlone``,
+       ``Evidence.DisableAgainstSecondSimulation``
    * - 6
      - Sign-off simulates the kit's SPICE for kind models unless
        ``parasitics = "c"`` is set, and hdll ships no SPICE netlist.
@@ -178,10 +182,13 @@ these failing cases are the reviewer's own.
        indexed by the capacitor on ``ebufn_2`` Z are read 2.754 fF too heavy
        on the path.
      - high
-     - Not built yet: the signed-off library keeps sign-off's convention, and
-       every library that OpenSTA times shifts Z's load index by Z's written
-       capacitance through a toolkit operation.
-     - ``chalk:R6:three-state-output``, ``chalk:R9:timed-path``
+     - The libraries under ``lib/`` keep sign-off's convention (tables indexed
+       by the capacitor on Z), and the user guide says so. The view with Z's
+       load index shifted for OpenSTA is not built yet and comes with the
+       timed path.
+     - ``Evidence.OutputCapacitanceFromPrintedCharge`` and
+       ``Evidence.OutputCapacitanceAgainstRcCharge`` for Z's written value;
+       ``chalk:R9:timed-path`` for the shifted view
    * - 11
      - One TE_B transient carried both the enable and the disable edge, so the
        disable's pull resistor slowed the enable past sign-off's 5 %; and the
@@ -190,11 +197,13 @@ these failing cases are the reviewer's own.
      - high
      - A missing result line or a failed ``meas`` drops only its arc, which
        is listed by name with its deck and log; an ngspice error or a dead
-       session fails the cell. The disable transients of their own are not
-       built yet.
+       session fails the cell. The disable is measured in transients of its
+       own (``decks/disable.ctl``), with the driven output within 5 % of its
+       rail before the edge, and the enable transients leave the resistor open.
      - ``BlockErrors``, ``SessionErrors.FailedMeasureInPipeMode``,
-       ``CellRunFailures`` and ``CharCommand.FailedArcsAreListedAndLeftOut``;
-       ``chalk:three-state-disable``
+       ``CellRunFailures``, ``CharCommand.FailedArcsAreListedAndLeftOut``,
+       ``DisableRecords.DrivenOutputJustOffItsRailFails`` and
+       ``ThreeStateRun.MissingLinesFailTheDisableAndTheOutputCapacitance``
    * - 12
      - Yosys's ABC refuses a library of fewer than three cell classes and
        crashes without a buffer, so no written library could map a design.
@@ -294,3 +303,29 @@ Own findings
      - ``validate`` checks one string for each point of every axis but the
        last, each as long as the last index.
      - ``tests/cases/bad/values_one_row.lib`` and ``values_by_column.lib``
+   * - 8
+     - ``scripts/check-annotate`` took the ``capacitance`` of a library's
+       ``wire_load`` groups for a pin attribute that the ``rise_fall``
+       variant had kept. It showed once the CI sample carried ``ebufn_2``
+       Z's rise and fall values and the variant first got that far.
+     - medium
+     - The script looks for attributes of another form inside ``pin`` groups
+       only.
+     - ``CheckAnnotate.PassesWithTheUnfilledVariantsListed``, which needs the
+       ``rise_fall`` variants to pass
+   * - 9
+     - The evidence test of the slew-window value kept a reference to a map
+       that was a temporary, and crashed in one build.
+     - medium
+     - The test keeps its own copy.
+     - ``Evidence.SlewWindowFromPrintedCharge``
+   * - 10
+     - The enable delay of ``ebufn_2`` depends on how long Z sat at the far
+       rail before the enabling edge (hdll, 85.6 ps, 1.59 fF: 88.0 ps after a
+       0.1 ns hold, 97.7 ps from the operating point). With a 0.1 ns hold,
+       sign-off's ``arcs`` check missed by 4.6 ps (runs of 2026-12-20).
+     - high
+     - The bench holds Z at the far rail for 1.5 ns, as sign-off's own bench
+       does, and the user guide says so.
+     - Sign-off's ``arcs`` check of ``ebufn_2`` in both full libraries and
+       samples

@@ -11,8 +11,8 @@ builds a new library from its measurements through the same writer. No number
 in a written table comes from a kit's table.
 
 The cells so far are ``inv_8``, ``buf_1``, ``nand2_1``, ``xnor2_1``,
-``mux2i_1``, ``a2bb2o_1`` and ``o211a_1`` of ``sky130_fd_sc_hd`` and of
-``sky130_fd_sc_hdll`` at the tt corner. Every cell, corner and requirement
+``mux2i_1``, ``a2bb2o_1``, ``o211a_1`` and ``ebufn_2`` of ``sky130_fd_sc_hd``
+and of ``sky130_fd_sc_hdll`` at the tt corner. Every cell, corner and requirement
 that is not built yet stands on ``signoff/pending``.
 
 Building and running
@@ -340,7 +340,11 @@ section. Paths are written under ``$PDK_ROOT``. The netlists are read from
 Each cell at each corner is one ngspice session in its own folder under
 ``--out``. The session loads the device models once, from ``cell.cir``, where
 every input pin has a source of its own, and then receives the control blocks
-filled from ``decks/switching.ctl``, ``decks/held.ctl`` and ``decks/free.ctl``.
+filled from ``decks/switching.ctl``, ``decks/held.ctl`` and ``decks/free.ctl``,
+and for a three-state output also from ``decks/enable.ctl``,
+``decks/disable.ctl`` and ``decks/output.ctl``. A three-state cell's
+``cell.cir`` also holds the release switch and the pull resistor of
+``decks/three_state.cir``.
 Each block sets the side inputs to one state with ``alter``, ramps the pin
 under test and loops over its points with ``foreach``. ``--jobs N`` runs at
 most N sessions at once, longest first, and prints a line as each ends.
@@ -376,6 +380,20 @@ whose sense changes with the state (the inputs of ``xnor2_1``, the select of
      - Every state in which the output does not depend on the input, over
        the slews, output free (``decks/free.ctl``)
      - The capacitance that the pin shows in that state
+   * - ``enable``
+     - Each level of the data input of a three-state output, over the whole
+       grid, output held at the far rail and released before the enabling
+       edge (``decks/enable.ctl``)
+     - Enable delays and transitions, and the enable pin's switching
+       capacitance
+   * - ``disable``
+     - Each level of the data input, over the whole grid, output pulled
+       through 200 kΩ to the far rail (``decks/disable.ctl``)
+     - Disable delays
+   * - ``output``
+     - Each level of the data input with the driver disabled, over the
+       slews, the output ramped by the clamp source (``decks/output.ctl``)
+     - The three-state output's capacitance
 
 .. list-table:: Files of a run
    :header-rows: 1
@@ -395,7 +413,7 @@ whose sense changes with the state (the inputs of ``xnor2_1``, the select of
        failure, and the screen of each input
    * - ``capacitance.csv``
      - Every capacitance case: cell, pin, side state (as a ``when``), edge,
-       case (``switching``, ``held`` or ``insensitive``), slew, load, and for each of
+       case (``switching``, ``held``, ``insensitive`` or ``disabled``), slew, load, and for each of
        the two windows the charge, the voltage and the capacitance, with the
        log, block and point that printed it
    * - ``pins.csv``
@@ -560,6 +578,86 @@ and 17.18 fF held on the rising edge at 10 ps and 0.5 fF.
 Note that OpenSTA uses only the ranges when they are present, so a library
 with all five attributes times with the ranges.
 
+Three-state outputs
+~~~~~~~~~~~~~~~~~~~
+
+A three-state output (``ebufn_2``, ``three_state : "(TE_B)"``) is timed only
+in the states in which it is enabled. The data input gets a
+``combinational`` group as any other cell. The enable gets a
+``three_state_enable`` group with the sense of the enable (Z turns on as TE_B
+falls, so ``negative_unate``) and a ``three_state_disable`` group with the
+sense of ``three_state`` in TE_B (``positive_unate``). Each output edge comes
+from one level of A, following Liberty's convention:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - ``cell_rise``
+     - ``cell_fall``
+   * - ``three_state_enable``
+     - Z to 1, A high
+     - Z to 0, A low
+   * - ``three_state_disable``
+     - 0 to Z, A low
+     - 1 to Z, A high
+
+Sign-off simulates an enable with the output starting at the rail opposite
+to the one it is driven to. The bench holds Z there with a switch
+(``Srelease``, 1 Ω on, 100 GΩ off) between Z and the clamp source. In each
+enable transient TE_B first rises, which disables the driver, and 0.1 ns after
+that ramp ends the switch closes and holds Z at the far rail for 1.5 ns. It
+opens 10 ps before TE_B starts to fall, so only the load is on Z during the
+enabling edge. The hold time matters because the node between the two output
+transistors discharges slowly through the transistor that A turns on: on
+hdll at 85.6 ps and 1.59 fF the enable delay was 88.0 ps after a 0.1 ns hold,
+92.4 ps after 1.5 ns and 97.7 ps from the operating point. Sign-off's own
+bench holds its output about 1.5 ns, and the enable tables follow it.
+
+A disabled output floats at its old level and crosses no threshold, and
+sign-off does not simulate ``three_state_disable``. The disable delay is
+therefore defined here as the time from the enable's delay threshold
+crossing until Z, pulled through a 200 kΩ resistor (``Rpull``) to the
+opposite rail, has moved 10 % of the swing away from its driven rail. The
+disable is measured in transients of its own, because a resistor left on Z
+would slow the enable edge. The driven output must lie within 5 % of the
+swing of its rail at the start of the edge, or the arc fails with the level
+named. The resistor is as small as that rule allows with a margin of two:
+the pull-up of ``ebufn_2`` is about 4.5 kΩ at tt, so 200 kΩ leaves the driven
+output 2.2 % (hd) to 2.5 % (hdll) off its rail. A smaller resistor fails the
+5 % rule, and a larger one lengthens the delay further. The delay therefore
+measures the resistor and the load as much as the cell. In the ``make libs``
+run of 2026-12-20 the hd disable tables span 0.007 to 3.07 ns and the hdll
+ones 0.025 to 2.16 ns, against 37 to 47 ps in the kit's own hd tables. At a
+slow ramp the driver is already off when TE_B crosses its delay threshold,
+so the 1 to Z value can be a few picoseconds. The
+disable window is the ramp, 0.2 ns for the driver to turn off, and twice
+the time that the resistor needs to move the load and 10 fF for Z by 10 %.
+The disable group holds ``cell_rise`` and ``cell_fall`` over slew and load,
+and scalar zero transitions, because OpenSTA warns about a group without
+them and no transition of a floating output is measured.
+
+Z gets ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` (and
+ranges, by the rule for inputs) with the driver disabled. TE_B is held high,
+A is set to each level, and the clamp source ramps Z with no load over the
+slews, in the same two windows as an input. ``rise_capacitance`` and
+``fall_capacitance`` are the middle-slew values of the level of A that gives
+the larger value, because a disabled driver on a bus can sit at either level.
+The two levels differ by more than a factor of two. In the ``make libs`` run of 2026-12-20 hd Z has 5.53 fF rising
+and 6.36 fF falling, and about 2.1 fF at the other level, against the kit's
+single ``capacitance`` of 2.754 fF.
+The rows are case ``disabled`` in ``capacitance.csv``. TE_B's own switching
+cases come from the enable transients. Where both levels of A give a TE_B
+edge, its value is the larger of the two. A has no case with TE_B high,
+because Z floats there, and TE_B has no insensitive state.
+
+The tables of Z are indexed by the capacitor placed on Z, which is how
+sign-off simulates them, and every library under ``lib/`` follows that
+convention. OpenSTA adds the driving pin's own capacitance to the net, so a
+library that OpenSTA times on a path needs Z's load index shifted by Z's
+written capacitance. That shifted view comes with the timed path and is not
+written yet.
+
 Checks
 ------
 
@@ -580,7 +678,12 @@ Checks
        clamp; ``max_capacitance`` against a direct run; one model load a
        session; the table of an arc without ``when`` against one direct run
        of each sensitizing state at one grid point, to show that it holds
-       the slowest; every pin's capacitance off the grid against direct
+       the slowest; the disable delay at the middle point of each disable
+       table against a deck of its own (3 % or 2 ps); a three-state output's
+       capacitance from the printed charge, and against the time that a
+       resistor takes to charge it and a capacitor of the written value
+       (5 %, where a halved or doubled capacitor misses); every pin's
+       capacitance off the grid against direct
        runs, in every side state and case (switching, held, insensitive),
        for both windows (R7: 5 % or 0.1 fF, worst case); the median error of
        every pin against the kit's capacitance, for the sample and the

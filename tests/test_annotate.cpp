@@ -704,6 +704,7 @@ TEST(CheckAnnotate, PassesWithTheUnfilledVariantsListed)
     EXPECT_EQ(run.status, 0) << run.output;
     EXPECT_TRUE(contains(run.output, "hd measurement file equals the sample library")) << run.output;
     EXPECT_TRUE(contains(run.output, "hdll capacitance: check-liberty: PASS 1")) << run.output;
+    EXPECT_TRUE(contains(run.output, "hd rise_fall: check-liberty: PASS 1")) << run.output;
     EXPECT_TRUE(contains(run.output, "listed miss chalk:R2:annotate:hdll:range")) << run.output;
 }
 
@@ -712,11 +713,12 @@ TEST(CheckAnnotate, FailsOnAnUnlistedMissAndOnAListedPass)
     FakeBuild build;
     auto unlisted = check_annotate(build.path() + " tests/cases/annotate/pending_none.txt");
     EXPECT_EQ(unlisted.status, 1) << unlisted.output;
-    EXPECT_TRUE(contains(unlisted.output, "FAIL: hd rise_fall variant")) << unlisted.output;
+    EXPECT_TRUE(contains(unlisted.output, "FAIL: hd range variant")) << unlisted.output;
 
     auto listed = check_annotate(build.path() + " tests/cases/annotate/pending_all_variants.txt");
     EXPECT_EQ(listed.status, 1) << listed.output;
     EXPECT_TRUE(contains(listed.output, "chalk:R2:annotate:hd:capacitance passes now")) << listed.output;
+    EXPECT_TRUE(contains(listed.output, "chalk:R2:annotate:hd:rise_fall passes now")) << listed.output;
 }
 
 TEST(CheckAnnotate, FailsOnMissingOrGarbledInput)

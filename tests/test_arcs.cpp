@@ -49,13 +49,15 @@ std::vector<std::string> shown_insensitive(const InputStates& states)
     return list;
 }
 
-// One line per arc: OUTPUT<-INPUT [enable] SENSE [when W] states I J
+// One line per arc: OUTPUT<-INPUT [enable|disable] SENSE [when W] states I J
 std::vector<std::string> shown_arcs(const CellArcs& arcs)
 {
     std::vector<std::string> list;
     for (const auto& arc : arcs.arcs) {
-        std::string text = arc.output + "<-" + arc.input + (arc.enable ? " enable " : " ") +
-                           timing_sense_name(arc.sense);
+        const char* type = arc.type == TimingType::three_state_enable    ? " enable "
+                           : arc.type == TimingType::three_state_disable ? " disable "
+                                                                         : " ";
+        std::string text = arc.output + "<-" + arc.input + type + timing_sense_name(arc.sense);
         if (!arc.when.empty())
             text += " when " + arc.when;
         text += " states";
@@ -129,9 +131,11 @@ const std::vector<KitCase> kit_cases = {
 
     // Z = A while TE_B is low: A only with TE_B low, since TE_B high floats
     // Z; TE_B turns Z on and off at both levels of A, enabling on its fall
+    // and disabling on its rise
     {"ebufn_2", "Z", "(A)", "(TE_B)", {"A", "TE_B"}, 3,
      {{"A", {"+ TE_B=0"}}, {"TE_B", {"- A=0", "- A=1"}}},
-     {"Z<-A positive_unate states 0", "Z<-TE_B enable negative_unate states 0 1"}},
+     {"Z<-A positive_unate states 0", "Z<-TE_B enable negative_unate states 0 1",
+      "Z<-TE_B disable positive_unate states 0 1"}},
 };
 
 const Document& kit(const std::string& relative)
@@ -260,6 +264,74 @@ TEST(HdArcs, InsensitiveStates)
     EXPECT_TRUE(ebufn.states_of("Z", "TE_B").enable);
 }
 
+// Which state of ebufn_2 gives which output edge, as the kit's own groups hold them
+void expect_ebufn_edges(const std::string& relative, const std::string& prefix)
+{
+    CellArcs arcs = enumerate_arcs(kit_cell(relative, prefix, "ebufn_2"));
+    const InputStates& data = arcs.states_of("Z", "A");
+    const InputStates& enable = arcs.states_of("Z", "TE_B");
+    ASSERT_EQ(enable.sensitizing.size(), 2u);
+
+    // The enable's states are A low then A high, driving Z to the level of A
+    EXPECT_EQ(when_text(enable.sensitizing[0].sides, enable.sides), "!A");
+    EXPECT_FALSE(enable.sensitizing[0].level);
+    EXPECT_TRUE(enable.sensitizing[1].level);
+
+    // Enable: rise (Z to 1) from A high, fall (Z to 0) from A low
+    EXPECT_FALSE(gives_edge(enable, 0, TimingType::three_state_enable, true));
+    EXPECT_TRUE(gives_edge(enable, 0, TimingType::three_state_enable, false));
+    EXPECT_TRUE(gives_edge(enable, 1, TimingType::three_state_enable, true));
+    EXPECT_FALSE(gives_edge(enable, 1, TimingType::three_state_enable, false));
+
+    // Disable: rise (0 to Z) from A low, fall (1 to Z) from A high
+    EXPECT_TRUE(gives_edge(enable, 0, TimingType::three_state_disable, true));
+    EXPECT_FALSE(gives_edge(enable, 0, TimingType::three_state_disable, false));
+    EXPECT_FALSE(gives_edge(enable, 1, TimingType::three_state_disable, true));
+    EXPECT_TRUE(gives_edge(enable, 1, TimingType::three_state_disable, false));
+
+    // The data input gives both edges, and the arc types must match the inputs
+    EXPECT_TRUE(gives_edge(data, 0, TimingType::combinational, true));
+    EXPECT_TRUE(gives_edge(data, 0, TimingType::combinational, false));
+    expect_error_naming(error_of([&] { gives_edge(data, 0, TimingType::three_state_enable, true); }), {"A"});
+    expect_error_naming(error_of([&] { gives_edge(enable, 0, TimingType::combinational, true); }), {"TE_B"});
+    expect_error_naming(error_of([&] { gives_edge(enable, 2, TimingType::three_state_enable, true); }),
+                        {"TE_B", "2"});
+
+    // Each plan names its type, with no when
+    ASSERT_EQ(arcs.arcs.size(), 3u);
+    for (const auto& arc : arcs.arcs)
+        EXPECT_EQ(arc.when, "") << timing_type_name(arc.type);
+    EXPECT_STREQ(timing_type_name(arcs.arcs[0].type), "combinational");
+    EXPECT_STREQ(timing_type_name(arcs.arcs[1].type), "three_state_enable");
+    EXPECT_STREQ(timing_type_name(arcs.arcs[2].type), "three_state_disable");
+
+    // Z floats with TE_B high at either level of A
+    auto disabled = disabled_states(arcs, "Z");
+    ASSERT_EQ(disabled.size(), 2u);
+    EXPECT_EQ(when_text(disabled[0], arcs.inputs), "!A&TE_B");
+    EXPECT_EQ(when_text(disabled[1], arcs.inputs), "A&TE_B");
+}
+
+TEST(HdArcs, EbufnEdgesComeFromTheirStates)
+{
+    expect_ebufn_edges(chalk::test::hd_tt, "sky130_fd_sc_hd__");
+}
+
+TEST(HdllArcs, EbufnEdgesComeFromTheirStates)
+{
+    expect_ebufn_edges(chalk::test::hdll_tt, "sky130_fd_sc_hdll__");
+}
+
+TEST(Arcs, DisabledStatesOfOtherOutputs)
+{
+    // No three_state, an unknown output, and an enable with a side input
+    CellArcs plain = enumerate_arcs("two", {"A", "B"}, {{"Y", "A&B", ""}});
+    EXPECT_TRUE(disabled_states(plain, "Y").empty());
+    expect_error_naming(error_of([&] { disabled_states(plain, "Z"); }), {"two", "Z"});
+    CellArcs gated = enumerate_arcs("gated", {"A", "E1", "E2"}, {{"Z", "A", "!(E1&E2)"}});
+    EXPECT_EQ(disabled_states(gated, "Z").size(), 6u);
+}
+
 TEST(Arcs, SidesFollowThePinOrder)
 {
     CellArcs arcs = enumerate_arcs("mux", {"S", "A1", "A0"}, {{"Y", "(!A0&!S) | (!A1&S)", ""}});
@@ -279,7 +351,8 @@ TEST(Arcs, DataArcsComeBeforeEnableArcs)
     // Put the enable pin first in the cell
     CellArcs arcs = enumerate_arcs("ebuf", {"TE", "A"}, {{"Z", "A", "!TE"}});
     EXPECT_EQ(shown_arcs(arcs),
-              (std::vector<std::string>{"Z<-A positive_unate states 0", "Z<-TE enable positive_unate states 0 1"}));
+              (std::vector<std::string>{"Z<-A positive_unate states 0", "Z<-TE enable positive_unate states 0 1",
+                                        "Z<-TE disable negative_unate states 0 1"}));
     EXPECT_EQ(arcs.pins.front().input, "TE");
 }
 
@@ -566,6 +639,87 @@ TEST(SlowestState, RiseAndFallFromDifferentStates)
     EXPECT_EQ(cell_rise.transition, (std::vector<std::vector<double>>{{0.5, 0.6}}));
     EXPECT_EQ(cell_fall.delay, (std::vector<std::vector<double>>{{3.5, 4.5}}));
     EXPECT_EQ(cell_fall.transition, (std::vector<std::vector<double>>{{0.2, 0.3}}));
+}
+
+TEST(SlowestState, DelaysAloneWhenNoStateHasTransitions)
+{
+    CombinedTable table = slowest_state({{{{2.0, 1.0}}, {}}, {{{1.0, 3.0}}, {}}});
+    EXPECT_EQ(table.delay, (std::vector<std::vector<double>>{{2.0, 3.0}}));
+    EXPECT_EQ(table.state, (std::vector<std::vector<std::size_t>>{{0, 1}}));
+    EXPECT_TRUE(table.transition.empty());
+
+    // A state with transitions beside one without is an error
+    expect_error_naming(error_of([] { slowest_state({{{{2.0}}, {{1.0}}}, {{{1.0}}, {}}}); }),
+                        {"transition", "state 1"});
+}
+
+TEST(SlowestStates, EachEdgeFromTheStatesThatGiveIt)
+{
+    // An enable arc: state 0 (A low) gives only the fall, state 1 (A high) only the rise
+    StateEdges low;
+    low.fall = StateTable{{{5.0, 6.0}}, {{0.5, 0.6}}};
+    StateEdges high;
+    high.rise = StateTable{{{3.0, 4.0}}, {{0.3, 0.4}}};
+    for (bool swapped : {false, true}) {
+        std::vector<StateEdges> states = swapped ? std::vector<StateEdges>{high, low}
+                                                 : std::vector<StateEdges>{low, high};
+        EdgeTables tables = slowest_states(states);
+        std::size_t high_index = swapped ? 0 : 1;
+        std::size_t low_index = swapped ? 1 : 0;
+        EXPECT_EQ(tables.rise.delay, high.rise->delay);
+        EXPECT_EQ(tables.rise.transition, high.rise->transition);
+        EXPECT_EQ(tables.rise.state, (std::vector<std::vector<std::size_t>>{{high_index, high_index}}));
+        EXPECT_EQ(tables.fall.delay, low.fall->delay);
+        EXPECT_EQ(tables.fall.state, (std::vector<std::vector<std::size_t>>{{low_index, low_index}}));
+    }
+}
+
+TEST(SlowestStates, SlowestOfSeveralStatesOfOneEdge)
+{
+    // States 0 and 2 both give the rise with unequal delays, state 1 alone gives the fall
+    StateEdges first;
+    first.rise = StateTable{{{4.0, 1.0}}, {{0.4, 0.1}}};
+    StateEdges second;
+    second.fall = StateTable{{{7.0, 8.0}}, {{0.7, 0.8}}};
+    StateEdges third;
+    third.rise = StateTable{{{2.0, 5.0}}, {{0.2, 0.5}}};
+
+    EdgeTables forward = slowest_states({first, second, third});
+    EXPECT_EQ(forward.rise.delay, (std::vector<std::vector<double>>{{4.0, 5.0}}));
+    EXPECT_EQ(forward.rise.transition, (std::vector<std::vector<double>>{{0.4, 0.5}}));
+    EXPECT_EQ(forward.rise.state, (std::vector<std::vector<std::size_t>>{{0, 2}}));
+    EXPECT_EQ(forward.fall.state, (std::vector<std::vector<std::size_t>>{{1, 1}}));
+
+    // Put the rising states the other way round
+    EdgeTables backward = slowest_states({third, second, first});
+    EXPECT_EQ(backward.rise.delay, forward.rise.delay);
+    EXPECT_EQ(backward.rise.transition, forward.rise.transition);
+    EXPECT_EQ(backward.rise.state, (std::vector<std::vector<std::size_t>>{{2, 0}}));
+    EXPECT_EQ(backward.fall.state, (std::vector<std::vector<std::size_t>>{{1, 1}}));
+
+    // Data states give both edges, each from its own slowest state
+    StateEdges data_one{StateTable{{{3.0}}, {{0.3}}}, StateTable{{{1.0}}, {{0.1}}}};
+    StateEdges data_two{StateTable{{{2.0}}, {{0.2}}}, StateTable{{{6.0}}, {{0.6}}}};
+    EdgeTables data = slowest_states({data_one, data_two});
+    EXPECT_EQ(data.rise.state[0][0], 0u);
+    EXPECT_EQ(data.fall.state[0][0], 1u);
+    EdgeTables reversed = slowest_states({data_two, data_one});
+    EXPECT_EQ(reversed.rise.state[0][0], 1u);
+    EXPECT_EQ(reversed.fall.state[0][0], 0u);
+    EXPECT_EQ(reversed.fall.delay[0][0], 6.0);
+}
+
+TEST(SlowestStates, EdgeThatNoStateGivesFails)
+{
+    StateEdges rise_only;
+    rise_only.rise = StateTable{{{1.0}}, {{0.1}}};
+    expect_error_naming(error_of([&] { slowest_states({rise_only, rise_only}); }), {"falling"});
+    expect_error_naming(error_of([] { slowest_states({}); }), {"rising"});
+
+    // A failed measurement in a state of one edge names that edge
+    StateEdges broken;
+    broken.fall = StateTable{{{std::numeric_limits<double>::quiet_NaN()}}, {{0.1}}};
+    expect_error_naming(error_of([&] { slowest_states({rise_only, broken}); }), {"delay", "falling"});
 }
 
 TEST(SlowestState, SingleStatePassesThrough)

@@ -194,3 +194,121 @@ TEST(Blocks, HeldDeckClampsTheStartingRail)
     EXPECT_TRUE(contains(deck, "alter @vhold[pulse] = [ 1.8 0 $&flip")) << deck;
     EXPECT_TRUE(contains(deck, "alter rhold = 1e-3")) << deck;
 }
+
+// Three-state decks
+
+namespace {
+
+BlockSetup enable_setup()
+{
+    BlockSetup setup;
+    setup.cell = "small_ebufn_x2";
+    setup.output = "Z";
+    setup.inputs = {"A", "TE_B"};
+    setup.pin = "TE_B";
+    setup.sides = {{"A", true}};
+    setup.when = "A";
+    // With A high the output sits high while the first edge disables it, then starts low
+    setup.output_rises = false;
+    setup.vdd = 1.8;
+    setup.lead = 20e-12;
+    setup.thresholds = hdll_like();
+    return setup;
+}
+
+}  // namespace
+
+TEST(Blocks, StateAltersHoldEveryInput)
+{
+    EXPECT_EQ(state_alters({"A", "TE_B"}, {{"A", false}, {"TE_B", true}}, 1.8),
+              "alter @vin_a[pulse] = [ 0 0 0 1p 1p 1 2 ]\n"
+              "alter @vin_te_b[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]\n");
+    std::string message = error_of([] { state_alters({"A", "TE_B"}, {{"A", false}}, 1.8); });
+    EXPECT_TRUE(contains(message, "no level for TE_B")) << message;
+    message = error_of([] { state_alters({"A", "TE_B"}, {{"A", false}, {"TE_B", true}, {"Z", true}}, 1.8); });
+    EXPECT_TRUE(contains(message, "sets Z")) << message;
+}
+
+TEST(Blocks, OutputDeckRampsTheClamp)
+{
+    BlockSetup setup = enable_setup();
+    setup.pin = "Z";
+    setup.sides = {{"A", false}, {"TE_B", true}};
+    setup.when = "!A&TE_B";
+    Fields fields = output_fields(setup);
+    fields["ramps1"] = "1e-11 2e-11 2e-11";
+    fields["ramps2"] = "1e-11 2e-11 2e-11";
+    fields["windows"] = "4e-10 5e-10 5e-10";
+    fields["points"] = "0 1";
+    std::string deck = fill_file(std::string(CHALK_SOURCE_DIR) + "/decks/output.ctl", fields);
+    progress(deck.substr(0, deck.find('\n')));
+    EXPECT_FALSE(contains(deck, "{"));
+
+    // Hold both inputs, clamp Z through 1 mohm, and ramp and integrate the clamp source
+    EXPECT_TRUE(contains(deck, "alter @vin_a[pulse] = [ 0 0 0 1p 1p 1 2 ]")) << deck;
+    EXPECT_TRUE(contains(deck, "alter @vin_te_b[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]")) << deck;
+    EXPECT_TRUE(contains(deck, "alter rhold = 1e-3")) << deck;
+    EXPECT_TRUE(contains(deck, "alter cload = 1e-18")) << deck;
+    EXPECT_TRUE(contains(deck, "alter rpull = 1e12")) << deck;
+    EXPECT_TRUE(contains(deck, "alter @vhold[pulse] = [ 0 1.8 $&start1")) << deck;
+    EXPECT_TRUE(contains(deck, "when v(hold)=0.9 rise=1")) << deck;
+    EXPECT_TRUE(contains(deck, "integ i(vhold) from=$&inearly2 to=$&inlate2")) << deck;
+    EXPECT_TRUE(contains(deck, "R output $k pin=Z when=\\!A&TE_B ")) << deck;
+    EXPECT_TRUE(contains(deck, "\nalter rhold = 1e12\n")) << deck;
+}
+
+TEST(Blocks, EnableDeckHoldsAndReleases)
+{
+    Fields fields = block_fields(enable_setup());
+    fields["ramps1"] = "1e-11 2e-11 2e-11";
+    fields["ramps2"] = "1e-11 2e-11 2e-11";
+    fields["windows"] = "4e-10 5e-10 5e-10";
+    fields["loads"] = "5e-16 1e-15 1e-15";
+    fields["points"] = "0 1";
+    fields["off_time"] = "1e-10";
+    fields["hold_time"] = "1.5e-09";
+    std::string deck = fill_file(std::string(CHALK_SOURCE_DIR) + "/decks/enable.ctl", fields);
+    EXPECT_FALSE(contains(deck, "{"));
+
+    // Disable on TE_B's rise, hold Z low (the far rail from A high), and open the switch half the lead before
+    // the enabling fall
+    EXPECT_TRUE(contains(deck, "alter @vin_te_b[pulse] = [ 0 1.8 $&start1 $&ramp1_now $&ramp2_now $&width 1 ]"))
+        << deck;
+    EXPECT_TRUE(contains(deck, "alter @vhold[pulse] = [ 0 0 0 1p 1p 1 2 ]")) << deck;
+    EXPECT_TRUE(contains(deck, "let t_close = start1 + ramp1_now + 1e-10")) << deck;
+    EXPECT_TRUE(contains(deck, "let t_release = t_close + 1.5e-09")) << deck;
+    EXPECT_TRUE(contains(deck, "let start2 = t_release + 2e-11 / 2")) << deck;
+    EXPECT_TRUE(contains(deck, "alter @vrelease[pulse] = [ 0 1 $&t_close 1p 1p $&closed 1 ]")) << deck;
+
+    // Time Z's rise on TE_B's fall, from the far rail
+    EXPECT_TRUE(contains(deck, "meas tran out2 when v(out)=0.9 rise=1 td=$&start2")) << deck;
+    EXPECT_TRUE(contains(deck, "meas tran in2 when v(in_te_b)=0.9 fall=1 td=$&start2")) << deck;
+    EXPECT_TRUE(contains(deck, "meas tran preset2 find v(out) at=$&start2")) << deck;
+    EXPECT_TRUE(contains(deck, "alter rpull = 1e12")) << deck;
+    EXPECT_FALSE(contains(deck, "out1")) << deck;
+
+    // Leave the switch open after the sweep
+    EXPECT_EQ(deck.substr(deck.rfind("alter")), "alter @vrelease[pulse] = [ 0 0 0 1p 1p 1 2 ]\n");
+}
+
+TEST(Blocks, DisableDeckPullsAndTimesTheMove)
+{
+    Fields fields = block_fields(enable_setup());
+    fields["ramps1"] = "1e-11 2e-11 2e-11";
+    fields["ramps2"] = "1e-11 2e-11 2e-11";
+    fields["windows"] = "4e-10 5e-10 5e-10";
+    fields["loads"] = "5e-16 1e-15 1e-15";
+    fields["points"] = "0 1";
+    fields["pull"] = "200000";
+    fields["far"] = "0";
+    fields["moved_v1"] = "1.62";
+    fields["moved_dir1"] = "fall";
+    std::string deck = fill_file(std::string(CHALK_SOURCE_DIR) + "/decks/disable.ctl", fields);
+    EXPECT_FALSE(contains(deck, "{"));
+    EXPECT_TRUE(contains(deck, "alter rpull = 200000\nalter @vpull[pulse] = [ 0 0 0 1p 1p 1 2 ]")) << deck;
+    EXPECT_TRUE(contains(deck, "meas tran level1 find v(out) at=$&start1")) << deck;
+    EXPECT_TRUE(contains(deck, "meas tran in1 when v(in_te_b)=0.9 rise=1")) << deck;
+    EXPECT_TRUE(contains(deck, "meas tran moved1 when v(out)=1.62 fall=1 td=$&start1")) << deck;
+    EXPECT_TRUE(contains(deck, "R disable $k pin=TE_B when=A ")) << deck;
+    EXPECT_EQ(deck.substr(deck.rfind("alter")), "alter rpull = 1e12\n");
+}

@@ -1,5 +1,6 @@
 // Failed measurements against session errors, and the screen of side states, in ngspice and in a cell run
 #include "char/arcs.hpp"
+#include "char/blocks.hpp"
 #include "char/cellrun.hpp"
 #include "char/ngspice.hpp"
 #include "char/records.hpp"
@@ -257,6 +258,22 @@ TEST(CellRunFailures, FailedMeasureFailsOnlyItsArc)
             states.insert(entry.when);
     EXPECT_EQ(states, (std::set<std::string>{"!A&!B", "!A&B", "A&B"}));
     EXPECT_EQ(result.model_loads, 1);
+
+    // Keep the circuit of a cell without a three-state output as it was before them, and its blocks free of
+    // the release switch and the pull
+    Fields fields = {{"cell", "small_ao21"},
+                     {"corner", "tt"},
+                     {"vdd", "1.8"},
+                     {"temp", "25"},
+                     {"models", case_path("char_models.spice")},
+                     {"section", "tt"},
+                     {"netlist", case_path("char_cells.spice")},
+                     {"input_sources", input_sources({"A", "B", "C"})},
+                     {"ports", "in_a in_b in_c vgnd vpwr out"}};
+    EXPECT_EQ(chalk::test::read_text(folder.file("cell.cir")), fill_file(case_path("char/cell_two_state.cir"), fields));
+    std::string session = chalk::test::read_text(folder.file("session.ctl"));
+    for (const std::string part : {"vrelease", "rpull", "vpull", "close switch"})
+        EXPECT_FALSE(contains(session, part)) << part;
 }
 
 // The screen of side states in a cell run

@@ -491,14 +491,27 @@ TEST(KitLibrary, TwoOutputsFail)
     EXPECT_TRUE(contains(message, "one output")) << message;
 }
 
-TEST(KitLibrary, ThreeStateOutputFails)
+TEST(KitLibrary, ThreeStateOutputIsRead)
 {
     auto document = chalk::liberty::read_file(case_path("char_cells.lib"));
-    std::string message = error_of([&] { kit_cell(document.library(), "small_ebufn_x2"); });
-    progress(message);
-    EXPECT_TRUE(contains(message, "small_ebufn_x2")) << message;
-    EXPECT_TRUE(contains(message, "three-state")) << message;
-    EXPECT_TRUE(contains(message, "not characterised yet")) << message;
+    CellSpec spec = kit_cell(document.library(), "small_ebufn_x2");
+    EXPECT_EQ(spec.output, "Z");
+    EXPECT_EQ(spec.function, "(A)");
+    EXPECT_EQ(spec.three_state, "(TE_B)");
+    EXPECT_EQ(spec.input_names(), (std::vector<std::string>{"A", "TE_B"}));
+
+    // Take A's arc, then TE_B's enable and disable
+    std::vector<std::string> arcs;
+    for (const auto& arc : spec.arcs.arcs)
+        arcs.push_back(arc.input + " " + timing_type_name(arc.type) + " " + timing_sense_name(arc.sense));
+    for (const auto& arc : arcs)
+        progress(arc);
+    EXPECT_EQ(arcs, (std::vector<std::string>{"A combinational positive_unate",
+                                              "TE_B three_state_enable negative_unate",
+                                              "TE_B three_state_disable positive_unate"}));
+
+    // Leave three_state empty on an output that is always driven
+    EXPECT_EQ(kit_cell(document.library(), "small_mux2i_x1").three_state, "");
 }
 
 TEST(KitLibrary, InputsWithUnequalLimitsFail)

@@ -96,7 +96,7 @@ InputStates input_states(const std::string& cell, const OutputPin& output, const
 
         // Sort the state
         if (low_on != high_on)
-            enable.push_back({sides, sense_of(high_on)});
+            enable.push_back({sides, sense_of(high_on), high_on ? high : low});
         else if (low_on && low != high)
             data.push_back({sides, sense_of(high)});
         else if (low_on)
@@ -111,6 +111,28 @@ InputStates input_states(const std::string& cell, const OutputPin& output, const
     return states;
 }
 
+Sense opposite(Sense sense)
+{
+    return sense == Sense::positive ? Sense::negative : Sense::positive;
+}
+
+// Add the plan of a data input, or the enable and disable plans of an enable
+// input; the disable takes the sense of three_state in the input
+void add_plan(CellArcs& arcs, const ArcPlan& plan, bool enable)
+{
+    if (!enable) {
+        arcs.arcs.push_back(plan);
+        return;
+    }
+    ArcPlan on = plan;
+    on.type = TimingType::three_state_enable;
+    arcs.arcs.push_back(on);
+    ArcPlan off = plan;
+    off.type = TimingType::three_state_disable;
+    off.sense = opposite(plan.sense);
+    arcs.arcs.push_back(off);
+}
+
 void plan_arcs(CellArcs& arcs, bool enable)
 {
     for (const auto& states : arcs.pins) {
@@ -120,12 +142,11 @@ void plan_arcs(CellArcs& arcs, bool enable)
         ArcPlan plan;
         plan.output = states.output;
         plan.input = states.input;
-        plan.enable = states.enable;
         if (states.single_sense()) {
             plan.sense = states.sensitizing.front().sense;
             for (std::size_t i = 0; i < states.sensitizing.size(); ++i)
                 plan.states.push_back(i);
-            arcs.arcs.push_back(plan);
+            add_plan(arcs, plan, enable);
             continue;
         }
 
@@ -135,7 +156,7 @@ void plan_arcs(CellArcs& arcs, bool enable)
             single.sense = states.sensitizing[i].sense;
             single.states.assign(1, i);
             single.when = when_text(states.sensitizing[i].sides, states.sides);
-            arcs.arcs.push_back(single);
+            add_plan(arcs, single, enable);
         }
     }
 }
@@ -182,6 +203,35 @@ std::string when_text(const State& state, const std::vector<std::string>& order)
         text += (found->second ? "" : "!") + name;
     }
     return text;
+}
+
+const char* timing_type_name(TimingType type)
+{
+    switch (type) {
+    case TimingType::three_state_enable:
+        return "three_state_enable";
+    case TimingType::three_state_disable:
+        return "three_state_disable";
+    default:
+        return "combinational";
+    }
+}
+
+bool gives_edge(const InputStates& states, std::size_t state, TimingType type, bool rising)
+{
+    if (state >= states.sensitizing.size())
+        throw std::runtime_error("input " + states.input + " of " + states.output + " has no state " +
+                                 std::to_string(state));
+    bool enable = type != TimingType::combinational;
+    if (enable != states.enable)
+        throw std::runtime_error(std::string("a ") + timing_type_name(type) + " arc cannot hold input " +
+                                 states.input + " of " + states.output);
+    bool level = states.sensitizing[state].level;
+    if (type == TimingType::three_state_enable)
+        return rising == level;
+    if (type == TimingType::three_state_disable)
+        return rising == !level;
+    return true;
 }
 
 bool InputStates::single_sense() const
@@ -288,6 +338,31 @@ CellArcs enumerate_arcs(const liberty::Node& cell)
     return enumerate_arcs(name, inputs, outputs);
 }
 
+std::vector<State> disabled_states(const CellArcs& arcs, const std::string& output)
+{
+    auto pin = std::find_if(arcs.outputs.begin(), arcs.outputs.end(),
+                            [&](const OutputPin& entry) { return entry.name == output; });
+    if (pin == arcs.outputs.end())
+        throw std::runtime_error("cell " + arcs.cell + " has no output " + output);
+    std::vector<State> states;
+    if (pin->three_state.empty())
+        return states;
+
+    BoundFunction three_state = bind(arcs.cell, output, "three_state", pin->three_state, arcs.inputs);
+    std::size_t count = arcs.inputs.size();
+    std::vector<bool> levels(count);
+    for (std::size_t row = 0; row < (std::size_t{1} << count); ++row) {
+        State state;
+        for (std::size_t k = 0; k < count; ++k) {
+            levels[k] = (row >> (count - 1 - k)) & 1;
+            state[arcs.inputs[k]] = levels[k];
+        }
+        if (three_state.evaluate(levels))
+            states.push_back(state);
+    }
+    return states;
+}
+
 CombinedTable slowest_state(const std::vector<StateTable>& states)
 {
     if (states.empty())
@@ -299,8 +374,13 @@ CombinedTable slowest_state(const std::vector<StateTable>& states)
     std::size_t columns = first.front().size();
 
     // Check every table against the first
+    bool delays_only = std::all_of(states.begin(), states.end(), [](const StateTable& state) {
+        return state.transition.empty();
+    });
     for (std::size_t s = 0; s < states.size(); ++s) {
         for (const auto* table : {&states[s].delay, &states[s].transition}) {
+            if (delays_only && table == &states[s].transition)
+                continue;
             const char* what = table == &states[s].delay ? "delay" : "transition";
             if (!same_shape(*table, rows, columns))
                 throw std::runtime_error("slowest state: the " + std::string(what) + " table of state " +
@@ -320,7 +400,8 @@ CombinedTable slowest_state(const std::vector<StateTable>& states)
 
     CombinedTable combined;
     combined.delay.assign(rows, std::vector<double>(columns));
-    combined.transition.assign(rows, std::vector<double>(columns));
+    if (!delays_only)
+        combined.transition.assign(rows, std::vector<double>(columns));
     combined.state.assign(rows, std::vector<std::size_t>(columns));
     for (std::size_t r = 0; r < rows; ++r) {
         for (std::size_t c = 0; c < columns; ++c) {
@@ -332,11 +413,45 @@ CombinedTable slowest_state(const std::vector<StateTable>& states)
                     slowest = s;
             }
             combined.delay[r][c] = states[slowest].delay[r][c];
-            combined.transition[r][c] = states[slowest].transition[r][c];
+            if (!delays_only)
+                combined.transition[r][c] = states[slowest].transition[r][c];
             combined.state[r][c] = slowest;
         }
     }
     return combined;
+}
+
+EdgeTables slowest_states(const std::vector<StateEdges>& states)
+{
+    EdgeTables tables;
+    for (bool rising : {true, false}) {
+        // Gather the states that give this edge, keeping their indexes
+        std::vector<StateTable> givers;
+        std::vector<std::size_t> indexes;
+        for (std::size_t s = 0; s < states.size(); ++s) {
+            const auto& table = rising ? states[s].rise : states[s].fall;
+            if (!table)
+                continue;
+            givers.push_back(*table);
+            indexes.push_back(s);
+        }
+        const char* edge = rising ? "rising" : "falling";
+        if (givers.empty())
+            throw std::runtime_error(std::string("slowest state: no state gives the ") + edge + " output edge");
+
+        CombinedTable combined;
+        try {
+            combined = slowest_state(givers);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(std::string(error.what()) + ", counting the states of the " + edge +
+                                     " output edge");
+        }
+        for (auto& row : combined.state)
+            for (auto& index : row)
+                index = indexes[index];
+        (rising ? tables.rise : tables.fall) = std::move(combined);
+    }
+    return tables;
 }
 
 }  // namespace chalk::characterise

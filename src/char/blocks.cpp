@@ -38,6 +38,26 @@ std::string levels(const State& sides)
     return text;
 }
 
+std::string hold_line(const std::string& pin, bool high, double vdd)
+{
+    std::string level = spice_number(high ? vdd : 0);
+    return "alter @" + input_source(pin) + "[pulse] = [ " + level + " " + level + " 0 1p 1p 1 2 ]\n";
+}
+
+// Crossings of a ramp on the pin under test: delay threshold, then the slew
+// thresholds in the order the edge meets them
+void add_input_crossings(Fields& fields, const Thresholds& thresholds, double vdd)
+{
+    fields["in_v1"] = spice_number(thresholds.input_rise * vdd);
+    fields["in_dir1"] = "rise";
+    fields["in_early_v1"] = spice_number(thresholds.slew_lower_rise * vdd);
+    fields["in_late_v1"] = spice_number(thresholds.slew_upper_rise * vdd);
+    fields["in_v2"] = spice_number(thresholds.input_fall * vdd);
+    fields["in_dir2"] = "fall";
+    fields["in_early_v2"] = spice_number(thresholds.slew_upper_fall * vdd);
+    fields["in_late_v2"] = spice_number(thresholds.slew_lower_fall * vdd);
+}
+
 }  // namespace
 
 std::string input_node(const std::string& pin)
@@ -83,10 +103,25 @@ std::string side_alters(const std::vector<std::string>& inputs, const std::strin
         auto found = sides.find(name);
         if (found == sides.end())
             throw std::runtime_error("the side state of " + pin + " gives no level for " + name);
-        std::string level = spice_number(found->second ? vdd : 0);
-        text += "alter @" + input_source(name) + "[pulse] = [ " + level + " " + level + " 0 1p 1p 1 2 ]\n";
+        text += hold_line(name, found->second, vdd);
     }
     return text.empty() ? "* no side input\n" : text;
+}
+
+std::string state_alters(const std::vector<std::string>& inputs, const State& state, double vdd)
+{
+    for (const auto& [name, level] : state)
+        if (std::find(inputs.begin(), inputs.end(), name) == inputs.end())
+            throw std::runtime_error("the state sets " + name + ", which is not an input of the cell");
+
+    std::string text;
+    for (const auto& name : inputs) {
+        auto found = state.find(name);
+        if (found == state.end())
+            throw std::runtime_error("the state gives no level for " + name);
+        text += hold_line(name, found->second, vdd);
+    }
+    return text;
 }
 
 Fields block_fields(const BlockSetup& setup)
@@ -111,15 +146,7 @@ Fields block_fields(const BlockSetup& setup)
     fields["out_initial"] = spice_number(first_rises ? 0 : vdd);
     fields["out_final"] = spice_number(first_rises ? vdd : 0);
 
-    // Input crossings: delay threshold, then the slew thresholds in the order the edge meets them
-    fields["in_v1"] = spice_number(thresholds.input_rise * vdd);
-    fields["in_dir1"] = "rise";
-    fields["in_early_v1"] = spice_number(thresholds.slew_lower_rise * vdd);
-    fields["in_late_v1"] = spice_number(thresholds.slew_upper_rise * vdd);
-    fields["in_v2"] = spice_number(thresholds.input_fall * vdd);
-    fields["in_dir2"] = "fall";
-    fields["in_early_v2"] = spice_number(thresholds.slew_upper_fall * vdd);
-    fields["in_late_v2"] = spice_number(thresholds.slew_lower_fall * vdd);
+    add_input_crossings(fields, thresholds, vdd);
 
     // Output crossings of each edge in the same way
     for (int edge = 0; edge < 2; ++edge) {
@@ -132,6 +159,24 @@ Fields block_fields(const BlockSetup& setup)
         fields["late_v" + suffix] =
             spice_number((rising ? thresholds.slew_upper_rise : thresholds.slew_lower_fall) * vdd);
     }
+    return fields;
+}
+
+Fields output_fields(const BlockSetup& setup)
+{
+    Fields fields;
+    fields["cell"] = setup.cell;
+    fields["output"] = setup.output;
+    fields["pin"] = setup.pin;
+    fields["node"] = "hold";
+    fields["source"] = "vhold";
+    fields["sides"] = state_alters(setup.inputs, setup.sides, setup.vdd);
+    fields["when"] = escape_bang(setup.when);
+    fields["state"] = levels(setup.sides);
+    fields["lead"] = spice_number(setup.lead);
+    fields["in_initial"] = "0";
+    fields["in_final"] = spice_number(setup.vdd);
+    add_input_crossings(fields, setup.thresholds, setup.vdd);
     return fields;
 }
 

@@ -23,6 +23,11 @@ std::string input_sources(const std::vector<std::string>& inputs);
 std::string side_alters(const std::vector<std::string>& inputs, const std::string& pin, const State& sides,
                         double vdd);
 
+// Alter lines that hold every input at its level in STATE, for a block in
+// which no input ramps. An input that STATE lacks, or a pin the cell lacks, is
+// an error.
+std::string state_alters(const std::vector<std::string>& inputs, const State& state, double vdd);
+
 // One block: an input under test in one side state. The input rises in the
 // first edge and falls in the second; output_rises tells how the output
 // follows the first edge, or for an insensitive state, its level.
@@ -41,5 +46,9 @@ struct BlockSetup {
 
 // Every field of the decks but the sweep lists
 Fields block_fields(const BlockSetup& setup);
+
+// Fields of the output deck, in which the clamp source ramps the output pin
+// (setup.pin) with every input held at its level in setup.sides
+Fields output_fields(const BlockSetup& setup);
 
 }  // namespace chalk::characterise

@@ -29,6 +29,50 @@ const CapacitanceCase& one_case(const std::string& pin, const std::vector<Capaci
     return *found;
 }
 
+// State of STATES whose case of this edge and kind at the middle point is
+// the larger, the first of equal ones
+std::string larger_state(const std::string& pin, const std::vector<CapacitanceCase>& cases,
+                         const std::vector<std::string>& states, const std::string& edge, const std::string& kind,
+                         double slew, double load)
+{
+    if (states.empty())
+        throw std::runtime_error("pin " + pin + " has no state to take its " + kind + " value from");
+    std::vector<double> values;
+    for (const auto& when : states) {
+        double value = one_case(pin, cases, when, edge, kind, slew, load).capacitance;
+        if (!std::isfinite(value))
+            throw std::runtime_error("the " + kind + " " + edge + " case of " + pin + " when '" + when +
+                                     "' has no capacitance");
+        values.push_back(value);
+    }
+    return states[greatest(values)];
+}
+
+// Span every case of each edge of the pin
+void span_cases(PinCapacitance& result, const std::vector<CapacitanceCase>& cases)
+{
+    const std::string& pin = result.pin;
+    bool rise_seen = false;
+    bool fall_seen = false;
+    for (const auto& entry : cases) {
+        if (entry.pin != pin)
+            continue;
+        if (entry.edge != "rise" && entry.edge != "fall")
+            throw std::runtime_error("case of " + pin + " with edge '" + entry.edge + "'");
+        bool rise = entry.edge == "rise";
+        double& least = rise ? result.rise_least : result.fall_least;
+        double& most = rise ? result.rise_greatest : result.fall_greatest;
+        bool& seen = rise ? rise_seen : fall_seen;
+        if (!std::isfinite(entry.capacitance))
+            throw std::runtime_error("case of " + pin + " with no capacitance");
+        least = seen ? std::min(least, entry.capacitance) : entry.capacitance;
+        most = seen ? std::max(most, entry.capacitance) : entry.capacitance;
+        seen = true;
+    }
+    if (!rise_seen || !fall_seen)
+        throw std::runtime_error("pin " + pin + " has no " + (rise_seen ? "fall" : "rise") + " case");
+}
+
 }  // namespace
 
 std::size_t greatest(const std::vector<double>& values)
@@ -67,24 +111,36 @@ PinCapacitance pin_capacitance(const std::string& pin, const std::vector<Capacit
     result.rise_held = one_case(pin, cases, result.rise_when, "rise", "held", middle_slew, 0).capacitance;
     result.fall_held = one_case(pin, cases, result.fall_when, "fall", "held", middle_slew, 0).capacitance;
 
-    // Span every case of each edge
-    bool rise_seen = false;
-    bool fall_seen = false;
-    for (const auto& entry : cases) {
-        if (entry.pin != pin)
-            continue;
-        if (entry.edge != "rise" && entry.edge != "fall")
-            throw std::runtime_error("case of " + pin + " with edge '" + entry.edge + "'");
-        bool rise = entry.edge == "rise";
-        double& least = rise ? result.rise_least : result.fall_least;
-        double& most = rise ? result.rise_greatest : result.fall_greatest;
-        bool& seen = rise ? rise_seen : fall_seen;
-        if (!std::isfinite(entry.capacitance))
-            throw std::runtime_error("case of " + pin + " with no capacitance");
-        least = seen ? std::min(least, entry.capacitance) : entry.capacitance;
-        most = seen ? std::max(most, entry.capacitance) : entry.capacitance;
-        seen = true;
-    }
+    span_cases(result, cases);
+    return result;
+}
+
+PinCapacitance enable_capacitance(const std::string& pin, const std::vector<CapacitanceCase>& cases,
+                                  const std::vector<std::string>& states, double middle_slew, double middle_load)
+{
+    PinCapacitance result;
+    result.pin = pin;
+    result.rise_when = larger_state(pin, cases, states, "rise", "switching", middle_slew, middle_load);
+    result.fall_when = larger_state(pin, cases, states, "fall", "switching", middle_slew, middle_load);
+    result.rise = one_case(pin, cases, result.rise_when, "rise", "switching", middle_slew, middle_load).capacitance;
+    result.fall = one_case(pin, cases, result.fall_when, "fall", "switching", middle_slew, middle_load).capacitance;
+    result.rise_held = one_case(pin, cases, result.rise_when, "rise", "held", middle_slew, 0).capacitance;
+    result.fall_held = one_case(pin, cases, result.fall_when, "fall", "held", middle_slew, 0).capacitance;
+    span_cases(result, cases);
+    return result;
+}
+
+PinCapacitance disabled_capacitance(const std::string& pin, const std::vector<CapacitanceCase>& cases,
+                                    const std::vector<std::string>& states, double middle_slew)
+{
+    PinCapacitance result;
+    result.pin = pin;
+    result.output = true;
+    result.rise_when = larger_state(pin, cases, states, "rise", "disabled", middle_slew, 0);
+    result.fall_when = larger_state(pin, cases, states, "fall", "disabled", middle_slew, 0);
+    result.rise = one_case(pin, cases, result.rise_when, "rise", "disabled", middle_slew, 0).capacitance;
+    result.fall = one_case(pin, cases, result.fall_when, "fall", "disabled", middle_slew, 0).capacitance;
+    span_cases(result, cases);
     return result;
 }
 

@@ -28,9 +28,11 @@ struct CapacitanceCase {
 
 // Values of one input pin, in farads. rise and fall are switching cases at
 // the middle grid point in the states named by rise_when and fall_when; the
-// held values are from the same states at the middle slew.
+// held values are from the same states at the middle slew. A three-state
+// output (output set) has disabled cases only, and no held value.
 struct PinCapacitance {
     std::string pin;
+    bool output = false;
     double rise = 0;
     double fall = 0;
     double rise_held = 0;
@@ -59,5 +61,18 @@ std::size_t greatest(const std::vector<double>& values);
 // case is an error.
 PinCapacitance pin_capacitance(const std::string& pin, const std::vector<CapacitanceCase>& cases,
                                const std::vector<StateDelay>& delays, double middle_slew, double middle_load);
+
+// The same for an enable input, whose disabling edge moves no output and so
+// has no delay to pick a state by: each input edge takes the state with the
+// larger switching value at the middle point, the first of equal ones, and
+// its held value from that state
+PinCapacitance enable_capacitance(const std::string& pin, const std::vector<CapacitanceCase>& cases,
+                                  const std::vector<std::string>& states, double middle_slew, double middle_load);
+
+// Values of a three-state output from its disabled cases: each edge takes
+// the larger value at the middle slew over the disabled states, the first of
+// equal ones, and the ranges span every case of the pin
+PinCapacitance disabled_capacitance(const std::string& pin, const std::vector<CapacitanceCase>& cases,
+                                    const std::vector<std::string>& states, double middle_slew);
 
 }  // namespace chalk::characterise

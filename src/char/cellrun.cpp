@@ -129,7 +129,10 @@ std::string point_text(double slew, double load)
 
 std::string ArcFailure::name() const
 {
-    return cell + " " + output + " from " + pin + (when.empty() ? "" : " when " + when);
+    std::string text = cell + " " + output + " from " + pin + (when.empty() ? "" : " when " + when);
+    if (type != TimingType::combinational)
+        text += std::string(" ") + timing_type_name(type);
+    return text;
 }
 
 bool midpoint_misses(const std::vector<StateTable>& neighbours, const std::vector<StateTable>& centres)
@@ -141,13 +144,23 @@ bool midpoint_misses(const std::vector<StateTable>& neighbours, const std::vecto
     if (sides.delay.size() != 1 || sides.delay[0].size() != 2 || centre.delay.size() != 1 ||
         centre.delay[0].size() != 1)
         throw std::invalid_argument("a midpoint is judged on one row of two neighbours and one centre");
-    return misses((sides.delay[0][0] + sides.delay[0][1]) / 2, centre.delay[0][0]) ||
+    if (misses((sides.delay[0][0] + sides.delay[0][1]) / 2, centre.delay[0][0]))
+        return true;
+    if (sides.transition.empty() != centre.transition.empty())
+        throw std::invalid_argument("a midpoint and its neighbours differ in having transitions");
+    return !sides.transition.empty() &&
            misses((sides.transition[0][0] + sides.transition[0][1]) / 2, centre.transition[0][0]);
 }
 
 double library_transition(const SwitchingResult& result)
 {
-    return std::max(result.edge[0].transition, result.edge[1].transition);
+    if (!result.driven[0] && !result.driven[1])
+        throw std::invalid_argument("a transient that moves no output has no transition");
+    double largest = 0;
+    for (int edge = 0; edge < 2; ++edge)
+        if (result.driven[edge])
+            largest = std::max(largest, result.edge[edge].transition);
+    return largest;
 }
 
 CellRun::CellRun(CellSpec spec, Condition condition, Thresholds thresholds, std::string decks, std::string folder)
@@ -163,8 +176,6 @@ CellRun::CellRun(CellSpec spec, Condition condition, Thresholds thresholds, std:
     pin_failures_.assign(arcs.pins.size(), std::string());
     for (size_t arc = 0; arc < arcs.arcs.size(); ++arc) {
         const ArcPlan& plan = arcs.arcs[arc];
-        if (plan.enable)
-            throw MeasureError(spec_.name + ": the enable arc from " + plan.input + " is not characterised yet");
         size_t pin = arcs.pins.size();
         for (size_t index = 0; index < arcs.pins.size(); ++index)
             if (arcs.pins[index].output == plan.output && arcs.pins[index].input == plan.input)
@@ -175,17 +186,44 @@ CellRun::CellRun(CellSpec spec, Condition condition, Thresholds thresholds, std:
         for (size_t state : plan.states) {
             if (state >= states.sensitizing.size())
                 throw MeasureError(spec_.name + ": arc from " + plan.input + " names a state it lacks");
+            const SideState& side = states.sensitizing[state];
+            std::string when = state_when(side.sides, states.sides);
+
+            // Refuse an enable that acts on its rise, since the enable sweep disables on the rising edge first
+            if (plan.type != TimingType::combinational && side.sense != Sense::negative)
+                throw MeasureError(spec_.name + ": input " + plan.input + " enables " + plan.output +
+                                   " as it rises, and only enables that act as they fall are characterised");
+            if (plan.type == TimingType::three_state_disable) {
+                Disable disable;
+                disable.pin = pin;
+                disable.state = state;
+                disable.arc = arc;
+                disable.when = when;
+                disable.level = side.level;
+                disables_.push_back(disable);
+                continue;
+            }
+
             Probe probe;
             probe.pin = pin;
             probe.state = state;
             probe.arc = arc;
-            probe.when = state_when(states.sensitizing[state].sides, states.sides);
-            probe.negative = states.sensitizing[state].sense == Sense::negative;
+            probe.when = when;
+            probe.negative = side.sense == Sense::negative;
+            probe.enable = plan.type == TimingType::three_state_enable;
+            probe.level = side.level;
+            probe.first_rises = probe.enable ? !side.level : !probe.negative;
             probes_.push_back(probe);
         }
     }
     if (probes_.empty())
         throw MeasureError(spec_.name + " has no arc to characterise");
+
+    // Take the states in which the output floats
+    disabled_ = disabled_states(arcs, spec_.output);
+    if (three_state() != !disabled_.empty())
+        throw MeasureError(spec_.name + ": output " + spec_.output + " has three_state '" + spec_.three_state +
+                           "' and " + std::to_string(disabled_.size()) + " states that disable it");
 }
 
 double CellRun::ramp(double slew, bool rising) const
@@ -251,6 +289,14 @@ void CellRun::write_circuit()
     fields["ports"] = ports;
 
     std::string deck = fill_file(decks_ + "/cell.cir", fields);
+
+    // Add the release switch and the pull resistor ahead of .end, for a three-state output only
+    if (three_state()) {
+        size_t end = deck.rfind("\n.end");
+        if (end == std::string::npos)
+            throw MeasureError(decks_ + "/cell.cir has no .end line");
+        deck.insert(end + 1, "\n" + fill_file(decks_ + "/three_state.cir", {{"output", spec_.output}}));
+    }
     std::ofstream out(folder_ + "/cell.cir");
     out << deck;
     if (!out)
@@ -296,6 +342,21 @@ std::string CellRun::next_label(const std::string& kind, const std::string& pin,
     return kind + "-" + std::to_string(++blocks_) + "-" + pin + (when.empty() ? "" : "-" + when) + "-" + purpose;
 }
 
+int CellRun::edge_of(const Probe& probe, bool rising) const
+{
+    if (!probe.enable)
+        return output_edge(probe.negative, rising);
+
+    // An enable that acts as it falls turns the output on in the second edge
+    return rising == probe.level ? 1 : -1;
+}
+
+void CellRun::set_switch(bool closed)
+{
+    Fields fields = {{"cell", spec_.name}, {"action", closed ? "close" : "open"}, {"level", closed ? "1" : "0"}};
+    session_->send(fill_file(decks_ + "/switch.ctl", fields), closed ? "close switch" : "open switch");
+}
+
 bool CellRun::active(const Probe& probe) const
 {
     return arc_failures_[probe.arc].empty();
@@ -320,8 +381,8 @@ std::string CellRun::pin_failure(size_t pin) const
         if (probe.pin != pin || active(probe))
             continue;
         const ArcPlan& plan = spec_.arcs.arcs[probe.arc];
-        return "arc " + spec_.name + " " + plan.output + " from " + plan.input +
-               (plan.when.empty() ? "" : " when " + plan.when) + " failed";
+        ArcFailure failed{spec_.name, plan.output, plan.input, plan.when, {}, {}, {}, plan.type};
+        return "arc " + failed.name() + " failed";
     }
     return {};
 }
@@ -429,6 +490,8 @@ std::optional<std::vector<SwitchingResult>> CellRun::switching(const Probe& prob
                                                                const std::vector<double>& windows,
                                                                const std::string& purpose)
 {
+    if (probe.enable)
+        return enabling(probe, points, windows, purpose);
     const InputStates& states = spec_.arcs.pins[probe.pin];
     std::vector<double> slews;
     std::vector<double> loads;
@@ -451,10 +514,119 @@ std::optional<std::vector<SwitchingResult>> CellRun::switching(const Probe& prob
     }
 }
 
+std::optional<std::vector<SwitchingResult>> CellRun::enabling(const Probe& probe, const Points& points,
+                                                               const std::vector<double>& windows,
+                                                               const std::string& purpose)
+{
+    const InputStates& states = spec_.arcs.pins[probe.pin];
+    std::vector<double> slews;
+    std::vector<double> loads;
+    for (const auto& [slew, load] : points) {
+        slews.push_back(slew);
+        loads.push_back(load);
+    }
+    BlockSetup setup = setup_for(probe.pin, states.sensitizing[probe.state].sides, probe.when, probe.first_rises);
+    Fields fields = sweep_fields(setup, slews, windows);
+    fields["loads"] = join(loads);
+    fields["off_time"] = spice_number(off_time);
+    fields["hold_time"] = spice_number(hold_time);
+    std::string label = next_label("enable", states.input, probe.when, purpose);
+    Reply reply = session_->send(fill_file(decks_ + "/enable.ctl", fields), label);
+    try {
+        auto records =
+            collect(reply.lines, "enable", static_cast<int>(points.size()), enable_names, states.input, probe.when);
+        auto results = read_input_only(records, slews, label, false);
+        for (size_t index = 0; index < points.size(); ++index) {
+            EnableEdge edge = read_enable_edge(records[index], probe.level, condition_.vdd, thresholds_,
+                                               settle_fraction);
+            SwitchingResult& result = results[index];
+            result.load = loads[index];
+            result.driven[0] = false;
+            result.edge[1].delay = edge.delay;
+            result.edge[1].transition = edge.transition;
+        }
+        return results;
+    } catch (const MeasureError& error) {
+        fail_arc(probe.arc, block_failure(label, error.what(), reply));
+        return std::nullopt;
+    }
+}
+
+std::optional<std::vector<DisablePoint>> CellRun::disabling(const Disable& disable, const Points& points,
+                                                            const std::string& purpose)
+{
+    const InputStates& states = spec_.arcs.pins[disable.pin];
+    std::vector<double> slews;
+    std::vector<double> loads;
+    std::vector<double> windows;
+    for (const auto& [slew, load] : points) {
+        slews.push_back(slew);
+        loads.push_back(load);
+        windows.push_back(disable_window(ramp(slew, true), load));
+    }
+    double vdd = condition_.vdd;
+    BlockSetup setup = setup_for(disable.pin, states.sensitizing[disable.state].sides, disable.when, !disable.level);
+    Fields fields = sweep_fields(setup, slews, windows);
+    fields["loads"] = join(loads);
+    fields["pull"] = spice_number(pull_resistance);
+    fields["far"] = spice_number(disable.level ? 0 : vdd);
+    fields["moved_v1"] = spice_number(disable.level ? (1 - disable_fraction) * vdd : disable_fraction * vdd);
+    fields["moved_dir1"] = disable.level ? "fall" : "rise";
+    std::string label = next_label("disable", states.input, disable.when, purpose);
+    Reply reply = session_->send(fill_file(decks_ + "/disable.ctl", fields), label);
+    try {
+        auto records = collect(reply.lines, "disable", static_cast<int>(points.size()), disable_names,
+                               states.input, disable.when);
+        return read_disable(records, points, label, disable.level, vdd);
+    } catch (const MeasureError& error) {
+        fail_arc(disable.arc, block_failure(label, error.what(), reply));
+        return std::nullopt;
+    }
+}
+
+void CellRun::output_capacitance(const std::vector<double>& slews)
+{
+    // Hold every input in each state that floats the output, and ramp the output through the clamp
+    for (const auto& state : disabled_) {
+        BlockSetup setup;
+        setup.cell = spec_.name;
+        setup.output = spec_.output;
+        setup.inputs = spec_.input_names();
+        setup.pin = spec_.output;
+        setup.sides = state;
+        setup.when = when_text(state, setup.inputs);
+        setup.vdd = condition_.vdd;
+        setup.lead = lead_time;
+        setup.thresholds = thresholds_;
+        Fields fields = output_fields(setup);
+        std::vector<double> ramps1;
+        std::vector<double> ramps2;
+        for (double slew : slews) {
+            ramps1.push_back(ramp(slew, true));
+            ramps2.push_back(ramp(slew, false));
+        }
+        fields["ramps1"] = join(ramps1);
+        fields["ramps2"] = join(ramps2);
+        fields["windows"] = join(held_windows(slews));
+        fields["points"] = indexes(slews.size());
+        std::string label = next_label("output", spec_.output, setup.when, "slews");
+        Reply reply = session_->send(fill_file(decks_ + "/output.ctl", fields), label);
+        try {
+            auto records =
+                collect(reply.lines, "output", static_cast<int>(slews.size()), input_names, spec_.output, setup.when);
+            output_runs_.push_back(read_input_only(records, slews, label, false));
+        } catch (const MeasureError& error) {
+            output_failure_ = block_failure(label, error.what(), reply);
+            output_runs_.clear();
+            return;
+        }
+    }
+}
+
 std::optional<std::vector<SwitchingResult>> CellRun::held(const Probe& probe, const std::vector<double>& slews)
 {
     const InputStates& states = spec_.arcs.pins[probe.pin];
-    BlockSetup setup = setup_for(probe.pin, states.sensitizing[probe.state].sides, probe.when, !probe.negative);
+    BlockSetup setup = setup_for(probe.pin, states.sensitizing[probe.state].sides, probe.when, probe.first_rises);
     Fields fields = sweep_fields(setup, slews, held_windows(slews));
     std::string label = next_label("held", states.input, probe.when, "slews");
     Reply reply = session_->send(fill_file(decks_ + "/held.ctl", fields), label);
@@ -564,10 +736,11 @@ void CellRun::screen(CellResult& result)
         names.push_back(point_text(slew, load));
     }
 
-    // Screen each arc without when that holds more than one state
+    // Screen each data arc without when that holds more than one state. Each
+    // state of an enable arc alone gives one output edge, so none is screened.
     for (size_t arc = 0; arc < arcs.arcs.size(); ++arc) {
         const ArcPlan& plan = arcs.arcs[arc];
-        if (!plan.when.empty() || plan.states.size() < 2)
+        if (!plan.when.empty() || plan.states.size() < 2 || plan.type != TimingType::combinational)
             continue;
         std::vector<size_t> members;
         for (size_t index = 0; index < probes_.size(); ++index)
@@ -602,8 +775,8 @@ void CellRun::screen(CellResult& result)
                 auto found = probe.grid.find({place.slew, result.loads[place.load]});
                 if (found == probe.grid.end())
                     break;
-                state.rise.push_back(found->second.edge[output_edge(probe.negative, true)].delay);
-                state.fall.push_back(found->second.edge[output_edge(probe.negative, false)].delay);
+                state.rise.push_back(found->second.edge[edge_of(probe, true)].delay);
+                state.fall.push_back(found->second.edge[edge_of(probe, false)].delay);
             }
             delays.push_back(state);
             report.states.push_back(probe.when);
@@ -665,6 +838,31 @@ void CellRun::sweep_grid(const std::vector<double>& slews, size_t rows, const st
     }
 }
 
+void CellRun::sweep_disables(const std::vector<double>& slews, size_t rows, const std::vector<double>& loads,
+                             const std::string& purpose)
+{
+    for (auto& disable : disables_) {
+        if (!arc_failures_[disable.arc].empty())
+            continue;
+        Points points;
+        std::vector<std::pair<size_t, double>> keys;
+        for (size_t slew_index = 0; slew_index < rows; ++slew_index)
+            for (double load : loads) {
+                if (disable.grid.count({slew_index, load}))
+                    continue;
+                points.push_back({slews[slew_index], load});
+                keys.push_back({slew_index, load});
+            }
+        if (points.empty())
+            continue;
+        auto measured = disabling(disable, points, purpose);
+        if (!measured)
+            continue;
+        for (size_t index = 0; index < measured->size(); ++index)
+            disable.grid[keys[index]] = (*measured)[index];
+    }
+}
+
 void CellRun::add_midpoint_loads(CellResult& result)
 {
     size_t slowest = result.slews.size() - 1;
@@ -695,6 +893,14 @@ void CellRun::add_midpoint_loads(CellResult& result)
             if (runs)
                 measured[index] = *runs;
         }
+        std::map<size_t, std::vector<DisablePoint>> moved;
+        for (size_t index = 0; index < disables_.size(); ++index) {
+            if (!arc_failures_[disables_[index].arc].empty())
+                continue;
+            auto runs = disabling(disables_[index], points, "midpoints");
+            if (runs)
+                moved[index] = *runs;
+        }
 
         // Judge each written table at each midpoint against the mean of its neighbours
         std::vector<double> added;
@@ -709,13 +915,27 @@ void CellRun::add_midpoint_loads(CellResult& result)
                     std::vector<StateTable> centres;
                     for (size_t index = 0; index < probes_.size(); ++index) {
                         const Probe& probe = probes_[index];
-                        if (probe.arc != arc || !measured.count(index))
+                        int edge = edge_of(probe, rising);
+                        if (probe.arc != arc || !measured.count(index) || edge < 0)
                             continue;
-                        int edge = output_edge(probe.negative, rising);
                         sides.push_back(edge_table({{&probe.grid.at({slowest, *lower}),
                                                      &probe.grid.at({slowest, *std::next(lower)})}},
                                                    edge));
                         centres.push_back(edge_table({{&measured.at(index)[middle]}}, edge));
+                    }
+                    for (size_t index = 0; index < disables_.size(); ++index) {
+                        const Disable& disable = disables_[index];
+                        const InputStates& states = spec_.arcs.pins[disable.pin];
+                        if (disable.arc != arc || !moved.count(index) ||
+                            !gives_edge(states, disable.state, TimingType::three_state_disable, rising))
+                            continue;
+                        StateTable neighbours;
+                        neighbours.delay = {{disable.grid.at({slowest, *lower}).delay,
+                                             disable.grid.at({slowest, *std::next(lower)}).delay}};
+                        sides.push_back(neighbours);
+                        StateTable centre;
+                        centre.delay = {{moved.at(index)[middle].delay}};
+                        centres.push_back(centre);
                     }
                     if (sides.empty() || !arc_failures_[arc].empty())
                         continue;
@@ -731,14 +951,22 @@ void CellRun::add_midpoint_loads(CellResult& result)
             return;
 
         // Keep the missed midpoints of the slowest row, and sweep them at every other slew
+        auto kept = [&](size_t middle) {
+            return std::find(added.begin(), added.end(), middles[middle]) != added.end();
+        };
         for (auto& [index, runs] : measured)
             for (size_t middle = 0; middle < middles.size(); ++middle)
-                if (std::find(added.begin(), added.end(), middles[middle]) != added.end())
+                if (kept(middle))
                     probes_[index].grid[{slowest, middles[middle]}] = runs[middle];
+        for (auto& [index, runs] : moved)
+            for (size_t middle = 0; middle < middles.size(); ++middle)
+                if (kept(middle))
+                    disables_[index].grid[{slowest, middles[middle]}] = runs[middle];
         result.loads.insert(result.loads.end(), added.begin(), added.end());
         std::sort(result.loads.begin(), result.loads.end());
         result.loads_added += static_cast<int>(added.size());
         sweep_grid(result.slews, slowest, added, "added-loads");
+        sweep_disables(result.slews, slowest, added, "added-loads");
     }
 }
 
@@ -761,40 +989,67 @@ void CellRun::assemble(CellResult& result, const std::vector<std::vector<std::ve
         }
         return points;
     };
-    for (const auto& probe : probes_) {
-        if (!swept(probe))
-            continue;
+    auto edges_of = [&](const Probe& probe) {
         auto points = grid_of(probe);
-        StateTable rise = edge_table(points, output_edge(probe.negative, true));
-        StateTable fall = edge_table(points, output_edge(probe.negative, false));
+        StateEdges edges;
+        if (edge_of(probe, true) >= 0)
+            edges.rise = edge_table(points, edge_of(probe, true));
+        if (edge_of(probe, false) >= 0)
+            edges.fall = edge_table(points, edge_of(probe, false));
+        return edges;
+    };
+    auto delays_of = [&](const Disable& disable) {
+        StateTable delays;
+        for (size_t slew_index = 0; slew_index < result.slews.size(); ++slew_index) {
+            delays.delay.emplace_back();
+            for (double load : result.loads)
+                delays.delay.back().push_back(disable.grid.at({slew_index, load}).delay);
+        }
+        StateEdges edges;
+        const InputStates& states = arcs.pins[disable.pin];
+        (gives_edge(states, disable.state, TimingType::three_state_disable, true) ? edges.rise : edges.fall) =
+            delays;
+        return edges;
+    };
+    auto add_state = [&](size_t pin, size_t index, const std::string& when, Sense sense, const StateEdges& edges) {
         StateResult state;
-        state.output = arcs.pins[probe.pin].output;
-        state.pin = arcs.pins[probe.pin].input;
-        state.state = probe.state;
-        state.when = probe.when;
-        state.sense = probe.negative ? Sense::negative : Sense::positive;
-        state.cell_rise = table(rise, false);
-        state.rise_transition = table(rise, true);
-        state.cell_fall = table(fall, false);
-        state.fall_transition = table(fall, true);
+        state.output = arcs.pins[pin].output;
+        state.pin = arcs.pins[pin].input;
+        state.state = index;
+        state.when = when;
+        state.sense = sense;
+        if (edges.rise) {
+            state.cell_rise = table(*edges.rise, false);
+            state.rise_transition = table(*edges.rise, true);
+        }
+        if (edges.fall) {
+            state.cell_fall = table(*edges.fall, false);
+            state.fall_transition = table(*edges.fall, true);
+        }
         result.states.push_back(state);
-    }
+    };
+    for (const auto& probe : probes_)
+        if (swept(probe))
+            add_state(probe.pin, probe.state, probe.when, probe.negative ? Sense::negative : Sense::positive,
+                      edges_of(probe));
+    for (const auto& disable : disables_)
+        if (arc_failures_[disable.arc].empty())
+            add_state(disable.pin, disable.state, disable.when, arcs.arcs[disable.arc].sense, delays_of(disable));
 
-    // Combine the states of each arc that stands
+    // Combine each output edge of each arc that stands over the states that give it
     for (size_t arc = 0; arc < arcs.arcs.size(); ++arc) {
         if (!arc_failures_[arc].empty())
             continue;
-        std::vector<StateTable> rises;
-        std::vector<StateTable> falls;
-        for (const auto& probe : probes_) {
-            if (probe.arc != arc || probe.dropped)
-                continue;
-            auto points = grid_of(probe);
-            rises.push_back(edge_table(points, output_edge(probe.negative, true)));
-            falls.push_back(edge_table(points, output_edge(probe.negative, false)));
-        }
-        CombinedTable rise = slowest_state(rises);
-        CombinedTable fall = slowest_state(falls);
+        std::vector<StateEdges> states;
+        for (const auto& probe : probes_)
+            if (probe.arc == arc && !probe.dropped)
+                states.push_back(edges_of(probe));
+        for (const auto& disable : disables_)
+            if (disable.arc == arc)
+                states.push_back(delays_of(disable));
+        EdgeTables combined = slowest_states(states);
+        const CombinedTable& rise = combined.rise;
+        const CombinedTable& fall = combined.fall;
         ArcResult written;
         written.plan = arcs.arcs[arc];
         written.cell_rise.values = rise.delay;
@@ -843,6 +1098,12 @@ void CellRun::assemble(CellResult& result, const std::vector<std::vector<std::ve
                 add_case(states.input, state_when(states.insensitive[state], states.sides), "insensitive", point,
                          false);
     }
+    std::vector<std::string> disabled_whens;
+    for (const auto& state : disabled_)
+        disabled_whens.push_back(when_text(state, spec_.input_names()));
+    for (size_t state = 0; state < output_runs_.size(); ++state)
+        for (const auto& point : output_runs_[state])
+            add_case(spec_.output, disabled_whens[state], "disabled", point, false);
 
     // Give each pin whose arcs all stand its values at the middle point
     size_t middle_slew = static_cast<size_t>(middle(static_cast<int>(result.slews.size())));
@@ -853,6 +1114,21 @@ void CellRun::assemble(CellResult& result, const std::vector<std::vector<std::ve
             result.capacitance_failures.push_back({arcs.pins[pin].input, failure});
             continue;
         }
+        // Take an enable input's values from its larger state, since its disabling edge has no delay
+        if (arcs.pins[pin].enable) {
+            std::vector<std::string> whens;
+            for (const auto& probe : probes_)
+                if (probe.pin == pin)
+                    whens.push_back(probe.when);
+            try {
+                result.pins.push_back(enable_capacitance(arcs.pins[pin].input, result.cases, whens,
+                                                         result.slews[middle_slew], middle_load));
+            } catch (const std::runtime_error& error) {
+                throw MeasureError(spec_.name + ": " + error.what() + "; see " + folder_);
+            }
+            continue;
+        }
+
         std::vector<StateDelay> delays;
         std::vector<StateDelay> dropped;
         for (const auto& probe : probes_) {
@@ -872,13 +1148,27 @@ void CellRun::assemble(CellResult& result, const std::vector<std::vector<std::ve
                                               result.slews[middle_slew], middle_load));
     }
 
+    // Give a three-state output its values with the driver disabled
+    if (three_state()) {
+        if (!output_failure_.empty()) {
+            result.capacitance_failures.push_back({spec_.output, output_failure_});
+        } else {
+            try {
+                result.pins.push_back(disabled_capacitance(spec_.output, result.cases, disabled_whens,
+                                                           result.slews[middle_slew]));
+            } catch (const std::runtime_error& error) {
+                throw MeasureError(spec_.name + ": " + error.what() + "; see " + folder_);
+            }
+        }
+    }
+
     // Name every arc left out
     for (size_t arc = 0; arc < arcs.arcs.size(); ++arc) {
         if (arc_failures_[arc].empty())
             continue;
         const ArcPlan& plan = arcs.arcs[arc];
         result.failures.push_back({spec_.name, plan.output, plan.input, plan.when, arc_failures_[arc],
-                                   folder_ + "/session.ctl", folder_ + "/ngspice.log"});
+                                   folder_ + "/session.ctl", folder_ + "/ngspice.log", plan.type});
     }
 }
 
@@ -905,12 +1195,16 @@ CellResult CellRun::run()
 
     // Sweep the grid in every state kept, then split load intervals that interpolate badly on the slowest row
     sweep_grid(result.slews, result.slews.size(), result.loads, "grid");
+    sweep_disables(result.slews, result.slews.size(), result.loads, "grid");
     add_midpoint_loads(result);
 
     // Run the dropped states at the middle point where added loads moved it, to check the pin's value there
     run_dropped_at_middle(result);
 
-    // Measure the input with the output clamped, in every sensitizing state, dropped or not
+    // Measure the input with the output clamped, in every sensitizing state, dropped or not. A three-state
+    // output is clamped through the release switch too.
+    if (three_state())
+        set_switch(true);
     for (auto& probe : probes_) {
         if (!active(probe))
             continue;
@@ -918,8 +1212,14 @@ CellResult CellRun::run()
         if (clamped)
             probe.held = *clamped;
     }
+    if (three_state())
+        set_switch(false);
 
-    // Measure the input in every state where the output does not follow it
+    // Measure the input in every state where the output does not follow it. A
+    // three-state output has no such state on an input whose other levels
+    // float it (ebufn_2 A, with TE_B high) nor on an input that enables it at
+    // every level of the others (ebufn_2 TE_B), so those pins have switching
+    // and held cases only.
     const CellArcs& arcs = spec_.arcs;
     std::vector<std::vector<std::vector<SwitchingResult>>> free_runs(arcs.pins.size());
     for (size_t pin = 0; pin < arcs.pins.size(); ++pin) {
@@ -932,6 +1232,9 @@ CellResult CellRun::run()
             free_runs[pin].push_back(*runs);
         }
     }
+
+    // Measure a three-state output with its driver disabled
+    output_capacitance(result.slews);
 
     bool any = false;
     for (const auto& failure : arc_failures_)

@@ -8,6 +8,7 @@
 #include "records.hpp"
 #include "screen.hpp"
 #include "setup.hpp"
+#include "three_state.hpp"
 
 #include <map>
 #include <memory>
@@ -35,7 +36,8 @@ struct StateResult {
     Table fall_transition;
 };
 
-// One timing group as written: at each point the slowest of its states
+// One timing group as written: at each point the slowest of its states. A
+// disable arc has no transition tables.
 struct ArcResult {
     ArcPlan plan;
     Table cell_rise;
@@ -53,12 +55,14 @@ struct ArcFailure {
     std::string reason;
     std::string deck;
     std::string log;
+    TimingType type = TimingType::combinational;
 
-    // CELL OUTPUT from PIN, with its when if it has one
+    // CELL OUTPUT from PIN, with its when if it has one and the timing type
+    // of a three-state arc: "ebufn_2 Z from TE_B three_state_disable"
     std::string name() const;
 };
 
-// An input pin written without capacitance, because a case of it failed
+// A pin written without capacitance, because a case of it failed
 struct PinFailure {
     std::string pin;
     std::string reason;
@@ -95,12 +99,15 @@ struct EdgeResult {
     double slew_capacitance = 0;
 };
 
+// Both input edges of one transient. driven tells which input edges move the
+// output; an enable transient's disabling edge leaves it floating.
 struct SwitchingResult {
     double slew = 0;
     double load = 0;
     std::string block;
     int point = 0;
     EdgeResult edge[2];
+    bool driven[2] = {true, true};
 };
 
 class CellRun {
@@ -110,16 +117,31 @@ public:
     CellResult run();
 
 private:
-    // One sensitizing state of an input, the arc that holds it, and its runs
+    // One sensitizing state of an input, the arc that holds it, and its runs.
+    // An enable state has the level its output is driven to, and first_rises
+    // tells where the output starts the first input edge.
     struct Probe {
         std::size_t pin = 0;
         std::size_t state = 0;
         std::size_t arc = 0;
         std::string when;
         bool negative = false;
+        bool enable = false;
+        bool level = false;
+        bool first_rises = true;
         bool dropped = false;
         std::map<std::pair<std::size_t, double>, SwitchingResult> grid;
         std::vector<SwitchingResult> held;
+    };
+
+    // One state of a disable arc and its runs
+    struct Disable {
+        std::size_t pin = 0;
+        std::size_t state = 0;
+        std::size_t arc = 0;
+        std::string when;
+        bool level = false;
+        std::map<std::pair<std::size_t, double>, DisablePoint> grid;
     };
 
     using Points = std::vector<std::pair<double, double>>;
@@ -132,8 +154,14 @@ private:
     std::unique_ptr<Session> session_;
     int blocks_ = 0;
     std::vector<Probe> probes_;
+    std::vector<Disable> disables_;
     std::vector<std::string> arc_failures_;
     std::vector<std::string> pin_failures_;
+
+    // States in which the output floats, and its runs in each
+    std::vector<State> disabled_;
+    std::vector<std::vector<SwitchingResult>> output_runs_;
+    std::string output_failure_;
 
     // Output transitions seen while searching for the largest load, for windows
     std::map<double, double> transition_by_load_;
@@ -150,6 +178,10 @@ private:
     std::string next_label(const std::string& kind, const std::string& pin, const std::string& when,
                            const std::string& purpose);
 
+    bool three_state() const { return !spec_.three_state.empty(); }
+    int edge_of(const Probe& probe, bool rising) const;
+    void set_switch(bool closed);
+
     bool active(const Probe& probe) const;
     bool swept(const Probe& probe) const;
     void fail_arc(std::size_t arc, const std::string& reason);
@@ -158,7 +190,13 @@ private:
     std::optional<std::vector<SwitchingResult>> switching(const Probe& probe, const Points& points,
                                                           const std::vector<double>& windows,
                                                           const std::string& purpose);
+    std::optional<std::vector<SwitchingResult>> enabling(const Probe& probe, const Points& points,
+                                                         const std::vector<double>& windows,
+                                                         const std::string& purpose);
+    std::optional<std::vector<DisablePoint>> disabling(const Disable& disable, const Points& points,
+                                                       const std::string& purpose);
     std::optional<std::vector<SwitchingResult>> held(const Probe& probe, const std::vector<double>& slews);
+    void output_capacitance(const std::vector<double>& slews);
     std::optional<std::vector<SwitchingResult>> insensitive(std::size_t pin, std::size_t state,
                                                             const std::vector<double>& slews);
     std::vector<SwitchingResult> read_switching(const std::vector<Record>& records, const Points& points,
@@ -173,16 +211,19 @@ private:
     void run_dropped_at_middle(const CellResult& result);
     void sweep_grid(const std::vector<double>& slews, std::size_t rows, const std::vector<double>& loads,
                     const std::string& purpose);
+    void sweep_disables(const std::vector<double>& slews, std::size_t rows, const std::vector<double>& loads,
+                        const std::string& purpose);
     void add_midpoint_loads(CellResult& result);
     void assemble(CellResult& result, const std::vector<std::vector<std::vector<SwitchingResult>>>& free_runs);
 };
 
 // True when the written table, the slowest of the states at each point,
 // misses its value at a midpoint: NEIGHBOURS holds each state's delay and
-// transition at the two loads around it, CENTRES the same states at the midpoint
+// transition at the two loads around it, CENTRES the same states at the
+// midpoint. States with no transition table are judged on their delay.
 bool midpoint_misses(const std::vector<StateTable>& neighbours, const std::vector<StateTable>& centres);
 
-// Library transition of a transient: the larger of its two output edges
+// Library transition of a transient: the larger of its driven output edges
 double library_transition(const SwitchingResult& result);
 
 }  // namespace chalk::characterise

@@ -180,6 +180,9 @@ void write_pin_summary(const std::vector<JobReport>& reports, const std::string&
         if (!report.passed())
             continue;
         for (const auto& pin : report.result.pins) {
+            // Leave out a three-state output, which has no held case
+            if (pin.output)
+                continue;
             auto row = [&](const char* edge, const std::string& when, double switching, double held, double least,
                            double greatest) {
                 out << report.cell << "," << pin.pin << "," << edge << "," << when << ","

@@ -1,7 +1,6 @@
 // Cell and corner facts from the kit's Liberty
 #include "kitlib.hpp"
 
-
 #include <stdexcept>
 
 namespace chalk::characterise {
@@ -109,14 +108,13 @@ CellSpec kit_cell(const liberty::Node& library, const std::string& cell_name)
         throw std::runtime_error(cell_name + " has " + std::to_string(outputs.size()) +
                                  " output pins; only cells with one output are characterised so far");
     const liberty::Node& output = *outputs.front();
-    if (output.find_attribute("three_state"))
-        throw std::runtime_error(cell_name + ": output " + output.first_name() +
-                                 " is three-state, and three-state outputs are not characterised yet");
     if (!output.find_attribute("function"))
         throw std::runtime_error(cell_name + ": output " + output.first_name() + " has no function");
 
     spec.output = output.first_name();
     spec.function = output.text("function");
+    if (output.find_attribute("three_state"))
+        spec.three_state = output.text("three_state");
     spec.output_max_transition = max_transition(output);
 
     // Take the arcs from the function

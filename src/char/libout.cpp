@@ -62,6 +62,30 @@ void add_table(Node& timing, const std::string& kind, const std::string& templat
     group.add_complex("values", rows);
 }
 
+void add_capacitance(Node& pin, const std::vector<PinCapacitance>& measured, double load_unit)
+{
+    for (const auto& entry : measured) {
+        if (entry.pin != pin.first_name())
+            continue;
+        for (const auto& form : capacitance_forms(entry)) {
+            if (form.range)
+                pin.add_complex(form.attribute, {Value::word(number_text(form.value / load_unit)),
+                                                 Value::word(number_text(form.value2 / load_unit))});
+            else
+                pin.add_attribute(form.attribute, Value::word(number_text(form.value / load_unit)));
+        }
+    }
+}
+
+// Write a disabled output's transitions as scalar zeros, as both kits do,
+// because OpenSTA warns on a disable group without them. The zero marks that
+// a floating output drives no edge; it is no measured value.
+void add_no_transition(Node& timing, const std::string& kind)
+{
+    Node& group = timing.add_group(kind, {"scalar"});
+    group.add_complex("values", {Value::string("0")});
+}
+
 bool is_power(const std::string& type)
 {
     return type == "primary_power" || type == "nwell";
@@ -139,17 +163,7 @@ liberty::Document build_library(const Node& kit_library, const std::string& name
         for (const auto& pin : spec.inputs) {
             Node& input = group.add_group("pin", {pin.name});
             input.add_word("direction", "input");
-            for (const auto& entry : measured) {
-                if (entry.pin != pin.name)
-                    continue;
-                for (const auto& form : capacitance_forms(entry)) {
-                    if (form.range)
-                        input.add_complex(form.attribute, {Value::word(number_text(form.value / load_unit)),
-                                                           Value::word(number_text(form.value2 / load_unit))});
-                    else
-                        input.add_attribute(form.attribute, Value::word(number_text(form.value / load_unit)));
-                }
-            }
+            add_capacitance(input, measured, load_unit);
             input.add_attribute("max_transition", Value::word(number_text(pin.max_transition / time_unit)));
             if (!power.empty())
                 input.add_string("related_power_pin", power);
@@ -157,10 +171,13 @@ liberty::Document build_library(const Node& kit_library, const std::string& name
                 input.add_string("related_ground_pin", ground);
         }
 
-        // Output pin and its arcs
+        // Output pin, with its capacitance when the driver is disabled, and its arcs
         Node& output = group.add_group("pin", {spec.output});
         output.add_word("direction", "output");
+        add_capacitance(output, measured, load_unit);
         output.add_string("function", spec.function);
+        if (!spec.three_state.empty())
+            output.add_string("three_state", spec.three_state);
         output.add_attribute("max_capacitance", Value::word(number_text(cell.max_capacitance / load_unit)));
         output.add_attribute("max_transition", Value::word(number_text(spec.output_max_transition / time_unit)));
         if (!power.empty())
@@ -173,13 +190,20 @@ liberty::Document build_library(const Node& kit_library, const std::string& name
             Node& timing = output.add_group("timing");
             timing.add_string("related_pin", arc.plan.input);
             timing.add_word("timing_sense", timing_sense_name(arc.plan.sense));
-            timing.add_word("timing_type", "combinational");
+            timing.add_word("timing_type", timing_type_name(arc.plan.type));
             if (!arc.plan.when.empty())
                 timing.add_string("when", arc.plan.when);
+            bool disable = arc.plan.type == TimingType::three_state_disable;
             add_table(timing, "cell_rise", template_name, arc.cell_rise, time_unit);
-            add_table(timing, "rise_transition", template_name, arc.rise_transition, time_unit);
+            if (disable)
+                add_no_transition(timing, "rise_transition");
+            else
+                add_table(timing, "rise_transition", template_name, arc.rise_transition, time_unit);
             add_table(timing, "cell_fall", template_name, arc.cell_fall, time_unit);
-            add_table(timing, "fall_transition", template_name, arc.fall_transition, time_unit);
+            if (disable)
+                add_no_transition(timing, "fall_transition");
+            else
+                add_table(timing, "fall_transition", template_name, arc.fall_transition, time_unit);
         }
     }
     return document;

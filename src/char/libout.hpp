@@ -9,7 +9,7 @@
 
 namespace chalk::characterise {
 
-// Capacitance forms of a measured input pin, in farads, written to Liberty
+// Capacitance forms of a measured pin, in farads, written to Liberty
 // and to the measurement file. value2 is the upper bound of a range and 0 otherwise.
 struct CapacitanceForm {
     const char* attribute;

@@ -40,7 +40,8 @@ struct InputPin {
     double max_transition = 0;
 };
 
-// A cell with one output and the arcs that its function gives
+// A cell with one output and the arcs that its function gives. three_state
+// is empty for an output that is always driven.
 struct CellSpec {
     std::string name;
     std::string netlist;
@@ -49,6 +50,7 @@ struct CellSpec {
     std::vector<InputPin> inputs;
     std::string output;
     std::string function;
+    std::string three_state;
     double output_max_transition = 0;
     double area = 0;
     CellArcs arcs;

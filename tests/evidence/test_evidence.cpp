@@ -4,6 +4,7 @@
 #include "char/jobs.hpp"
 #include "char/kit.hpp"
 #include "char/template.hpp"
+#include "char/three_state.hpp"
 #include "char/views.hpp"
 #include "liberty/function.hpp"
 #include "liberty/header.hpp"
@@ -348,6 +349,20 @@ const LibertyStates& states_of(const std::map<std::pair<std::string, std::string
     return found->second;
 }
 
+// Name of the result lines of a block, from its label, checked against the kind of case it
+// gives. An enable pin's switching case comes from an enable block and a disabled output's
+// case from an output block.
+std::string record_name(const std::string& kind, const std::string& label)
+{
+    std::string record = label.substr(0, label.find('-'));
+    static const std::set<std::pair<std::string, std::string>> allowed = {
+        {"switching", "switching"}, {"switching", "enable"}, {"held", "held"},
+        {"insensitive", "insensitive"}, {"disabled", "output"}};
+    if (record == label || !allowed.count({kind, record}))
+        throw std::runtime_error("a " + kind + " case names block " + label + ", which gives no such case");
+    return record;
+}
+
 // Fields of the result line that a capacitance row names, read from the session log
 std::map<std::string, double> printed_line(const std::string& kit, const Row& row)
 {
@@ -357,7 +372,8 @@ std::map<std::string, double> printed_line(const std::string& kit, const Row& ro
         throw std::runtime_error("garbled run reference: " + row.run);
     std::string log = char_folder(kit) + "/" + match[1].str();
     std::string label = match[2];
-    std::string prefix = "R " + row.kind + " " + match[3].str() + " ";
+
+    std::string prefix = "R " + record_name(row.kind, label) + " " + match[3].str() + " ";
 
     std::ifstream in(log);
     if (!in)
@@ -395,6 +411,12 @@ std::map<std::string, double> printed_line(const std::string& kit, const Row& ro
         return fields;
     }
     throw std::runtime_error("no line '" + prefix + "' in block " + label + " of " + log);
+}
+
+// Liberty timing_type of a timing group, combinational when it names none
+std::string timing_type(const liberty::Node& timing)
+{
+    return timing.find_attribute("timing_type") ? timing.text("timing_type") : "combinational";
 }
 
 // A written library, in ns and pF
@@ -560,9 +582,38 @@ Bench make_bench(const Kit& kit, const Library& library, const std::string& cell
     return bench;
 }
 
-// One instance of the direct deck: a cell with its own ramp, load and side levels. A clamped
-// output is held at its rail by a source that flips between the edges; a still output is left
-// free on a tiny load, for a side state in which it does not follow the pin.
+// What the direct deck does with the output of an instance. A free output drives its load. A
+// clamped output is held at its rail by a source that flips between the edges. A still output
+// is left free on a tiny load, for a side state in which it does not follow the pin. A released
+// output is the enable bench of a three-state cell: driven at its level with its load while the
+// enable pin disables it, then held at the far rail by a switch, and let go just before the pin
+// enables it again. A ramped output is the pin itself, driven by the source while the cell's
+// sides disable it.
+enum class Output { free, clamped, still, released, ramped };
+
+// Every measure that ngspice printed in a log; a failed measure or an error line fails the run
+std::map<std::string, double> read_measures(const std::string& log, const std::string& what)
+{
+    std::ifstream in(log);
+    if (!in)
+        throw std::runtime_error("no " + log);
+    std::map<std::string, double> values;
+    std::string line;
+    static const std::regex measure(R"(^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$))");
+    while (std::getline(in, line)) {
+        std::smatch match;
+        if (std::regex_search(line, match, measure))
+            values[match[1]] = number(match[2], log);
+        if (line.find("failed") != std::string::npos || line.rfind("Error", 0) == 0)
+            throw std::runtime_error("ngspice on " + what + ": " + line);
+    }
+    return values;
+}
+
+// Time before the first edge of a direct deck, as long as the characteriser's lead
+constexpr double direct_lead = 20e-12;
+
+// One instance of the direct deck: a cell with its own ramp, load and side levels
 struct Instance {
     std::string name;
     std::string cell;
@@ -570,8 +621,7 @@ struct Instance {
     characterise::State sides;
     double slew_ns = 0;
     double load_pf = 0;
-    bool clamped = false;
-    bool still = false;
+    Output output = Output::free;
     bool starts_high = true;
 };
 
@@ -586,7 +636,7 @@ public:
     }
 
     const std::vector<Instance>& instances() const { return instances_; }
-    double start1() const { return 20e-12; }
+    double start1() const { return direct_lead; }
     double start2() const { return start1() + window_; }
     double stop() const { return start2() + window_; }
 
@@ -641,15 +691,33 @@ public:
             instances += "Vin_" + name + " " + in + " 0 pulse(0 " + characterise::spice_number(kit_.vdd) + " " +
                          time(start1()) + " " + time(rise) + " " + time(fall) + " " + time(window_ - rise) + " 1)\n";
             instances += "X_" + name + " " + nets + cell.cell + "\n";
-            if (instance.clamped) {
+            std::string driven = characterise::spice_number(instance.starts_high ? kit_.vdd : 0);
+            std::string far = characterise::spice_number(instance.starts_high ? 0 : kit_.vdd);
+            if (instance.output == Output::clamped) {
                 double flip = start1() + rise + (window_ - rise) / 2;
-                std::string first = characterise::spice_number(instance.starts_high ? kit_.vdd : 0);
-                std::string second = characterise::spice_number(instance.starts_high ? 0 : kit_.vdd);
-                instances += "Vclamp_" + name + " " + out + " 0 pwl(0 " + first + " " + time(flip) + " " + first + " " +
-                             time(flip + 10e-12) + " " + second + " 1 " + second + ")\n";
-            } else {
+                instances += "Vclamp_" + name + " " + out + " 0 pwl(0 " + driven + " " + time(flip) + " " + driven +
+                             " " + time(flip + 10e-12) + " " + far + " 1 " + far + ")\n";
+            } else if (instance.output != Output::ramped) {
                 instances += "Cl_" + name + " " + out + " 0 " + characterise::spice_number(instance.load_pf * 1e-12) +
                              "\n";
+            }
+
+            // Hold a released output at the far rail through a switch, which opens half a lead before the
+            // enabling edge. The hold lasts exactly as long as the characteriser's, because the enable
+            // depends on how long the output sat at the far rail.
+            if (instance.output == Output::released) {
+                double open = start2() - start1() / 2;
+                double close = open - characterise::hold_time;
+                if (close < start1() + rise + characterise::off_time)
+                    throw std::runtime_error(cell.cell + " instance " + name + ": a window of " + show(window_) +
+                                             " s leaves no room to hold the released output for " +
+                                             show(characterise::hold_time) + " s");
+                instances += "Vfar_" + name + " far_" + name + " 0 " + far + "\n";
+                instances += "Vrelease_" + name + " release_" + name + " 0 pwl(0 0 " + time(close) + " 0 " +
+                             time(close + 1e-12) + " 1 " + time(open - 1e-12) + " 1 " + time(open) + " 0)\n";
+                instances += "Srelease_" + name + " " + out + " far_" + name + " release_" + name + " 0 switch_" +
+                             name + "\n";
+                instances += ".model switch_" + name + " sw vt=0.5 vh=0.2 ron=1 roff=1e11\n";
             }
 
             // Integrate the charge in each window
@@ -661,14 +729,17 @@ public:
             integral("q2", start2(), start2() + (1 - kit_.input_fall) * fall);
             integral("s1", start1() + kit_.slew_lower_rise * rise, start1() + kit_.slew_upper_rise * rise);
             integral("s2", start2() + (1 - kit_.slew_upper_fall) * fall, start2() + (1 - kit_.slew_lower_fall) * fall);
-            if (instance.clamped)
+            if (instance.output == Output::clamped || instance.output == Output::ramped)
                 continue;
             auto level = [&](double fraction) { return characterise::spice_number(fraction * kit_.vdd); };
-            if (instance.still) {
+            if (instance.output == Output::still || instance.output == Output::released) {
                 measures += ".meas tran settle1_" + name + " find v(" + out + ") at=" + time(start2()) + "\n";
                 measures += ".meas tran settle2_" + name + " find v(" + out + ") at=" + time(stop() - 2 * step) + "\n";
-                continue;
             }
+            if (instance.output == Output::released)
+                measures += ".meas tran driven_" + name + " find v(" + out + ") at=" + time(start1()) + "\n";
+            if (instance.output != Output::free)
+                continue;
 
             // Measure the delay crossings, the output's edge direction set by its starting level
             std::string first = instance.starts_high ? "fall" : "rise";
@@ -716,31 +787,31 @@ public:
     // Every measure that ngspice printed; a failed measure or an error line fails the run
     std::map<std::string, double> read(const std::string& folder) const
     {
-        std::string log = folder + "/direct.log";
-        std::ifstream in(log);
-        if (!in)
-            throw std::runtime_error("no " + log);
-        std::map<std::string, double> values;
-        std::string line;
-        static const std::regex measure(R"(^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$))");
-        while (std::getline(in, line)) {
-            std::smatch match;
-            if (std::regex_search(line, match, measure))
-                values[match[1]] = number(match[2], log);
-            if (line.find("failed") != std::string::npos || line.rfind("Error", 0) == 0)
-                throw std::runtime_error("ngspice on " + cells() + ": " + line);
-        }
+        auto values = read_measures(folder + "/direct.log", cells());
 
-        // Check that every free output settled on a rail, and that a still one stayed on it
+        // Check that every free output settled on a rail, that a still one stayed on it, and that a
+        // released one was driven, held at the far rail and driven again
         for (const auto& instance : instances_) {
-            if (instance.clamped)
+            if (instance.output == Output::clamped || instance.output == Output::ramped)
                 continue;
             double first = need(values, "settle1_" + instance.name);
             double second = need(values, "settle2_" + instance.name);
             auto railed = [&](double volts) {
                 return std::min(std::fabs(volts), std::fabs(volts - kit_.vdd)) <= 0.01 * kit_.vdd;
             };
-            if (instance.still) {
+            if (instance.output == Output::released) {
+                double driven = need(values, "driven_" + instance.name);
+                double rail = instance.starts_high ? kit_.vdd : 0;
+                double far = kit_.vdd - rail;
+                if (std::fabs(driven - rail) > 0.01 * kit_.vdd || std::fabs(first - far) > 0.01 * kit_.vdd ||
+                    std::fabs(second - rail) > 0.01 * kit_.vdd)
+                    throw std::runtime_error(instance.cell + " instance " + instance.name +
+                                             ": the released output sat at " + show(driven) + ", " + show(first) +
+                                             " and " + show(second) + " V, not at " + show(rail) + ", " + show(far) +
+                                             " and " + show(rail) + " V");
+                continue;
+            }
+            if (instance.output == Output::still) {
                 double rail = instance.starts_high ? kit_.vdd : 0;
                 if (std::fabs(first - rail) > 0.01 * kit_.vdd || std::fabs(second - rail) > 0.01 * kit_.vdd)
                     throw std::runtime_error(instance.cell + " instance " + instance.name + ": the output sat at " +
@@ -795,46 +866,52 @@ std::string log_tail(const std::string& path)
     return text;
 }
 
-// Run ngspice on each deck, two at a time, and read each run's measures
-std::vector<std::map<std::string, double>> simulate(const std::vector<DirectRun>& runs,
-                                                    const test::ScratchFolder& scratch)
+// Run ngspice on the deck in each folder, two at a time; a run that fails throws with its log's tail
+void run_decks(const std::vector<std::string>& folders, const std::vector<std::string>& names)
 {
-    std::vector<std::string> folders;
-    for (size_t index = 0; index < runs.size(); ++index) {
-        folders.push_back(scratch.file("run" + std::to_string(index)));
-        fs::create_directories(folders.back());
-        runs[index].write(folders.back());
-    }
-
-    std::vector<int> statuses(runs.size(), -1);
+    std::vector<int> statuses(folders.size(), -1);
     std::atomic<size_t> next{0};
     auto worker = [&]() {
-        for (size_t index = next++; index < runs.size(); index = next++) {
-            size_t count = runs[index].instances().size();
-            std::string what = std::to_string(count) + " instance" + (count == 1 ? "" : "s") + " of " +
-                               runs[index].cells();
-            test::progress("ngspice -b on " + what);
+        for (size_t index = next++; index < folders.size(); index = next++) {
+            test::progress("ngspice -b on " + names[index]);
             auto started = std::chrono::steady_clock::now();
             std::string command = "cd '" + folders[index] +
                                   "' && OMP_NUM_THREADS=1 timeout 600 ngspice -b direct.cir > direct.log 2>&1";
             statuses[index] = std::system(command.c_str());
             std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - started;
-            test::progress("ngspice done in " + show(seconds.count()) + " s on " + what);
+            test::progress("ngspice done in " + show(seconds.count()) + " s on " + names[index]);
         }
     };
     std::vector<std::thread> threads;
-    for (size_t count = 0; count < std::min<size_t>(2, runs.size()); ++count)
+    for (size_t count = 0; count < std::min<size_t>(2, folders.size()); ++count)
         threads.emplace_back(worker);
     for (auto& thread : threads)
         thread.join();
 
-    std::vector<std::map<std::string, double>> values;
-    for (size_t index = 0; index < runs.size(); ++index) {
-        std::string log = folders[index] + "/direct.log";
+    for (size_t index = 0; index < folders.size(); ++index)
         if (statuses[index] != 0)
-            throw std::runtime_error("ngspice failed on " + runs[index].cells() + ":" + log_tail(log));
-        values.push_back(runs[index].read(folders[index]));
+            throw std::runtime_error("ngspice failed on " + names[index] + ":" +
+                                     log_tail(folders[index] + "/direct.log"));
+}
+
+// Run ngspice on each deck, two at a time, and read each run's measures
+std::vector<std::map<std::string, double>> simulate(const std::vector<DirectRun>& runs,
+                                                    const test::ScratchFolder& scratch)
+{
+    std::vector<std::string> folders;
+    std::vector<std::string> names;
+    for (size_t index = 0; index < runs.size(); ++index) {
+        folders.push_back(scratch.file("run" + std::to_string(index)));
+        fs::create_directories(folders.back());
+        runs[index].write(folders.back());
+        size_t count = runs[index].instances().size();
+        names.push_back(std::to_string(count) + " instance" + (count == 1 ? "" : "s") + " of " + runs[index].cells());
     }
+    run_decks(folders, names);
+
+    std::vector<std::map<std::string, double>> values;
+    for (size_t index = 0; index < runs.size(); ++index)
+        values.push_back(runs[index].read(folders[index]));
     return values;
 }
 
@@ -844,25 +921,410 @@ std::map<std::string, double> simulate(const DirectRun& run)
     return simulate(std::vector<DirectRun>{run}, scratch).front();
 }
 
+// Nets of a cell's ports: the named pins as given, the supplies by their type
+std::string port_nets(const Bench& bench, const std::map<std::string, std::string>& pins)
+{
+    std::string nets;
+    for (const auto& port : bench.ports) {
+        auto pin = pins.find(port);
+        auto supply = bench.supplies.find(port);
+        if (pin != pins.end())
+            nets += pin->second + " ";
+        else if (supply != bench.supplies.end())
+            nets += supply->second == "primary_power" || supply->second == "nwell" ? "vpwr " : "vgnd ";
+        else
+            throw std::runtime_error(bench.cell + ": port " + port + " of " + bench.netlist +
+                                     " is given no net and is no supply");
+    }
+    for (const auto& [pin, net] : pins)
+        if (std::find(bench.ports.begin(), bench.ports.end(), pin) == bench.ports.end())
+            throw std::runtime_error(bench.cell + ": " + bench.netlist + " has no port " + pin);
+    return nets;
+}
+
+// A deck of the evidence's own, with instances and measures written out by its test
+struct OwnDeck {
+    std::string name;
+    std::vector<Bench> benches;
+    std::string instances;
+    std::string measures;
+    double step = 0;
+    double stop = 0;
+
+    void write(const Kit& kit, const std::string& folder) const
+    {
+        std::string netlists;
+        std::string cells;
+        for (const auto& bench : benches) {
+            netlists += ".include \"" + bench.netlist + "\"\n";
+            cells += (cells.empty() ? "" : ", ") + bench.cell;
+        }
+        characterise::Fields fields = {
+            {"cell", cells},
+            {"corner", "tt"},
+            {"vdd", characterise::spice_number(kit.vdd)},
+            {"temp", characterise::spice_number(kit.temperature)},
+            {"models", kit.models},
+            {"section", kit.section},
+            {"netlists", netlists},
+            {"instances", instances},
+            {"measures", measures},
+            {"step", characterise::spice_number(step)},
+            {"stop", characterise::spice_number(stop)},
+        };
+        test::write_text(folder + "/direct.cir", characterise::fill_file(root + "/decks/direct.cir", fields));
+    }
+};
+
+std::map<std::string, double> simulate(const Kit& kit, const OwnDeck& deck)
+{
+    test::ScratchFolder scratch;
+    std::string folder = scratch.file("own");
+    fs::create_directories(folder);
+    deck.write(kit, folder);
+    run_decks({folder}, {deck.name});
+    return read_measures(folder + "/direct.log", deck.name);
+}
+
 // Settling window, sized as the characteriser sizes its own
 double settle_window(const Kit& kit, const Library& library, const std::string& cell, double slew_ns, double load_pf)
 {
     auto slews = library.slews(cell);
     auto loads = library.loads(cell);
     double transition = 0;
-    for (const auto& pin : library.pins(cell, "input"))
-        for (const auto* timing : library.timings(cell, pin))
+    for (const auto& pin : library.pins(cell, "input")) {
+        for (const auto* timing : library.timings(cell, pin)) {
+            // Skip a disable, whose transitions are scalar zeros
+            if (timing_type(*timing) == "three_state_disable")
+                continue;
             for (const std::string kind : {"rise_transition", "fall_transition"})
                 transition = std::max(transition,
                                       liberty::bilinear(slews, loads, Library::table(*timing, kind), slew_ns, load_pf));
+        }
+    }
     double ramp = std::max(kit.ramp(slew_ns, true), kit.ramp(slew_ns, false));
     return ramp + 0.2e-9 + 6 * transition * 1e-9 * kit.derate;
+}
+
+// Shortest window of a released output: the disabling ramp, the characteriser's wait for the
+// driver to turn off, its hold at the far rail and half the lead before the enabling edge
+double release_window(const Kit& kit, double slew_ns)
+{
+    return kit.ramp(slew_ns, true) + characterise::off_time + characterise::hold_time + direct_lead / 2 + 1e-12;
 }
 
 // Index of the middle point, taken from above for an even count
 size_t middle(size_t count)
 {
     return count / 2;
+}
+
+// Disable as the project defines it: the output, pulled to the opposite rail, must sit within
+// driven_bound of the swing of its rail before the edge and ends the disable when it has moved
+// disable_move of the swing away from it
+constexpr double disable_pull = 200e3;
+constexpr double disable_move = 0.1;
+constexpr double driven_bound = 0.05;
+
+// Bounds of the disable against a second simulation, in ns, and of the output capacitance
+// against an RC charge
+constexpr double disable_fraction = 0.03;
+constexpr double disable_floor = 0.002;
+constexpr double charge_fraction = 0.05;
+
+// Allowed error against a reference: a fraction of it, and never less than the floor
+double allowed_error(double reference, double fraction, double floor)
+{
+    if (!std::isfinite(reference))
+        throw std::invalid_argument("the reference is not a number");
+    return std::max(fraction * std::fabs(reference), floor);
+}
+
+bool within(double value, double reference, double fraction, double floor)
+{
+    if (!std::isfinite(value))
+        throw std::invalid_argument("the value is not a number");
+    return std::fabs(value - reference) <= allowed_error(reference, fraction, floor);
+}
+
+// Two values lie apart when each misses the other's bound, so that a swap of them shows
+bool apart(double first, double second, double fraction, double floor)
+{
+    return !within(first, second, fraction, floor) && !within(second, first, fraction, floor);
+}
+
+// Fraction of the swing between a level and its rail
+double rail_offset(double level, bool high, double vdd)
+{
+    if (!std::isfinite(level) || !(vdd > 0))
+        throw std::invalid_argument("no level or no supply to judge");
+    return std::fabs(level - (high ? vdd : 0)) / vdd;
+}
+
+// Grid point at which two tables of one grid are judged
+struct GridPoint {
+    size_t slew = 0;
+    size_t load = 0;
+    bool moved = false;
+};
+
+// The middle point, or the first point in row order where the tables lie apart when they do
+// not at the middle; tables that lie apart nowhere cannot show a swap, which is an error
+GridPoint apart_point(const std::vector<std::vector<double>>& first, const std::vector<std::vector<double>>& second,
+                      double fraction, double floor)
+{
+    if (first.empty() || first.size() != second.size())
+        throw std::invalid_argument("the tables have different shapes");
+    for (size_t row = 0; row < first.size(); ++row)
+        if (first[row].empty() || first[row].size() != second[row].size() || first[row].size() != first[0].size())
+            throw std::invalid_argument("the tables have different shapes");
+
+    GridPoint point{middle(first.size()), middle(first[0].size()), false};
+    if (apart(first[point.slew][point.load], second[point.slew][point.load], fraction, floor))
+        return point;
+    for (size_t row = 0; row < first.size(); ++row)
+        for (size_t column = 0; column < first[row].size(); ++column)
+            if (apart(first[row][column], second[row][column], fraction, floor))
+                return {row, column, true};
+    throw std::runtime_error("the two tables lie within the bound of each other at every point, so a swap cannot "
+                             "be told apart");
+}
+
+// Values of a three-state output worked from its disabled cases: each edge takes the state with
+// the larger value, and capacitance is the mean of the two edges
+struct OutputValues {
+    double rise = 0;
+    double fall = 0;
+    double mean = 0;
+    std::string rise_when;
+    std::string fall_when;
+};
+
+OutputValues larger_states(const std::vector<characterise::Named>& rises, const std::vector<characterise::Named>& falls)
+{
+    OutputValues values;
+    values.rise_when = characterise::greatest_named(rises);
+    values.fall_when = characterise::greatest_named(falls);
+    auto value = [](const std::vector<characterise::Named>& list, const std::string& name) {
+        for (const auto& entry : list)
+            if (entry.name == name)
+                return entry.value;
+        throw std::runtime_error("no value named " + name);
+    };
+    values.rise = value(rises, values.rise_when);
+    values.fall = value(falls, values.fall_when);
+    values.mean = (values.rise + values.fall) / 2;
+    return values;
+}
+
+// Verdict of an RC charge: the capacitor of the written value must reach the threshold within
+// the bound of the pin's time, and a halved and a doubled capacitor must miss it
+struct ChargeVerdict {
+    double error = 0;
+    double half_error = 0;
+    double double_error = 0;
+    bool matches = false;
+    bool half_misses = false;
+    bool double_misses = false;
+};
+
+ChargeVerdict judge_charge(double pin, double written, double halved, double doubled, double fraction)
+{
+    if (!(pin > 0))
+        throw std::invalid_argument("the pin's time is not positive");
+    ChargeVerdict verdict;
+    verdict.error = written / pin - 1;
+    verdict.half_error = halved / pin - 1;
+    verdict.double_error = doubled / pin - 1;
+    verdict.matches = within(written, pin, fraction, 0);
+    verdict.half_misses = !within(halved, pin, fraction, 0);
+    verdict.double_misses = !within(doubled, pin, fraction, 0);
+    return verdict;
+}
+
+// A kit's value of one capacitance form of a pin, from capacitance when the kit gives the pin
+// no rise_capacitance or fall_capacitance
+struct KitCapacitance {
+    double value = 0;
+    std::string attribute;
+};
+
+KitCapacitance kit_capacitance(const liberty::Node& pin, const std::string& attribute)
+{
+    for (const std::string& name : {attribute, std::string("capacitance")})
+        if (pin.find_attribute(name))
+            return {pin.number(name), name};
+    throw std::runtime_error(describe(pin) + " has neither " + attribute + " nor capacitance");
+}
+
+TEST(ThreeStateChecks, BlockOfEachCaseKind)
+{
+    EXPECT_EQ(record_name("switching", "switching-22-A-!TE_B-grid"), "switching");
+    EXPECT_EQ(record_name("switching", "enable-24-TE_B-A-grid"), "enable");
+    EXPECT_EQ(record_name("held", "held-33-TE_B-!A-slews"), "held");
+    EXPECT_EQ(record_name("insensitive", "insensitive-9-B1-!A1&!A2&C1-slews"), "insensitive");
+    EXPECT_EQ(record_name("disabled", "output-35-Z-!A&TE_B-slews"), "output");
+    EXPECT_ANY_THROW(record_name("held", "enable-24-TE_B-A-grid"));
+    EXPECT_ANY_THROW(record_name("disabled", "disable-25-TE_B-!A-grid"));
+    EXPECT_ANY_THROW(record_name("switching", "output-35-Z-!A&TE_B-slews"));
+    EXPECT_ANY_THROW(record_name("switching", "switching"));
+}
+
+TEST(ThreeStateChecks, PortWithoutANetFails)
+{
+    Bench bench;
+    bench.cell = "small_ebufn";
+    bench.netlist = "three_state_cells.spice";
+    bench.ports = {"A", "TE_B", "VGND", "VPWR", "Z"};
+    bench.supplies = {{"VGND", "primary_ground"}, {"VPWR", "primary_power"}};
+    EXPECT_EQ(port_nets(bench, {{"A", "vgnd"}, {"TE_B", "te"}, {"Z", "z"}}), "vgnd te vgnd vpwr z ");
+    EXPECT_ANY_THROW(port_nets(bench, {{"A", "vgnd"}, {"TE_B", "te"}}));
+    EXPECT_ANY_THROW(port_nets(bench, {{"A", "vgnd"}, {"TE_B", "te"}, {"Z", "z"}, {"EN", "en"}}));
+}
+
+TEST(ThreeStateChecks, ReleasedOutputOffItsRailsFails)
+{
+    Kit kit;
+    kit.vdd = 1.8;
+    Bench bench;
+    bench.cell = "small_ebufn";
+    Instance released{"te_b_s0", "small_ebufn", "TE_B", {{"A", true}}, 0.1, 0.01, Output::released, true};
+    DirectRun run(kit, {bench}, {released}, 2e-9);
+    test::ScratchFolder scratch;
+    auto judged = [&](double driven, double far, double again) {
+        test::write_text(scratch.file("direct.log"), "driven_te_b_s0 = " + show(driven) + "\nsettle1_te_b_s0 = " +
+                                                         show(far) + "\nsettle2_te_b_s0 = " + show(again) + "\n");
+        try {
+            run.read(scratch.path().string());
+        } catch (const std::exception& error) {
+            test::progress(error.what());
+            return false;
+        }
+        return true;
+    };
+    EXPECT_TRUE(judged(1.8, 0, 1.8));
+    EXPECT_TRUE(judged(1.8 - 0.0179, 0.0179, 1.8 - 0.0179));
+    EXPECT_FALSE(judged(1.8 - 0.0181, 0, 1.8));
+    EXPECT_FALSE(judged(1.8, 0.0181, 1.8));
+    EXPECT_FALSE(judged(1.8, 0, 1.8 - 0.0181));
+    EXPECT_FALSE(judged(0, 1.8, 0));
+
+    // Refuse a log that lacks the driven level
+    test::write_text(scratch.file("direct.log"), "settle1_te_b_s0 = 0\nsettle2_te_b_s0 = 1.8\n");
+    EXPECT_ANY_THROW(run.read(scratch.path().string()));
+}
+
+TEST(ThreeStateChecks, ValueJustPastEachBoundFails)
+{
+    EXPECT_TRUE(within(1.0299, 1.0, disable_fraction, disable_floor));
+    EXPECT_FALSE(within(1.0301, 1.0, disable_fraction, disable_floor));
+    EXPECT_TRUE(within(0.9701, 1.0, disable_fraction, disable_floor));
+    EXPECT_FALSE(within(0.9699, 1.0, disable_fraction, disable_floor));
+
+    // Check the floor where 3 % of the value is under 2 ps
+    EXPECT_TRUE(within(0.0519, 0.05, disable_fraction, disable_floor));
+    EXPECT_FALSE(within(0.0521, 0.05, disable_fraction, disable_floor));
+    EXPECT_FALSE(within(0.0479, 0.05, disable_fraction, disable_floor));
+
+    // Check a factor of 2 both ways
+    EXPECT_FALSE(within(2.0, 1.0, disable_fraction, disable_floor));
+    EXPECT_FALSE(within(0.5, 1.0, disable_fraction, disable_floor));
+}
+
+TEST(ThreeStateChecks, MissingValueFails)
+{
+    EXPECT_ANY_THROW(within(std::nan(""), 1.0, disable_fraction, disable_floor));
+    EXPECT_ANY_THROW(within(1.0, std::nan(""), disable_fraction, disable_floor));
+    EXPECT_ANY_THROW(rail_offset(std::nan(""), true, 1.8));
+    EXPECT_ANY_THROW(rail_offset(1.8, true, 0));
+}
+
+TEST(ThreeStateChecks, DrivenLevelJustPastTheBoundFails)
+{
+    EXPECT_LE(rail_offset(1.8 - 0.0499 * 1.8, true, 1.8), driven_bound);
+    EXPECT_GT(rail_offset(1.8 - 0.0501 * 1.8, true, 1.8), driven_bound);
+    EXPECT_LE(rail_offset(0.0499 * 1.8, false, 1.8), driven_bound);
+    EXPECT_GT(rail_offset(0.0501 * 1.8, false, 1.8), driven_bound);
+    EXPECT_GT(rail_offset(1.8, false, 1.8), driven_bound);
+}
+
+TEST(ThreeStateChecks, SwappedEdgesShowInEitherOrder)
+{
+    EXPECT_TRUE(apart(0.53, 0.35, disable_fraction, disable_floor));
+    EXPECT_TRUE(apart(0.35, 0.53, disable_fraction, disable_floor));
+    EXPECT_FALSE(apart(0.100, 0.102, disable_fraction, disable_floor));
+    EXPECT_FALSE(apart(0.102, 0.100, disable_fraction, disable_floor));
+
+    // Take the middle point where the tables lie apart there, and say when another is taken
+    std::vector<std::vector<double>> rise = {{0.10, 0.20, 0.30}, {0.10, 0.50, 0.30}, {0.10, 0.20, 0.30}};
+    std::vector<std::vector<double>> fall = {{0.10, 0.20, 0.30}, {0.10, 0.30, 0.30}, {0.10, 0.20, 0.90}};
+    for (const auto& [first, second] : {std::make_pair(rise, fall), std::make_pair(fall, rise)}) {
+        GridPoint point = apart_point(first, second, disable_fraction, disable_floor);
+        EXPECT_EQ(point.slew, 1u);
+        EXPECT_EQ(point.load, 1u);
+        EXPECT_FALSE(point.moved);
+    }
+    fall[1][1] = 0.505;
+    for (const auto& [first, second] : {std::make_pair(rise, fall), std::make_pair(fall, rise)}) {
+        GridPoint point = apart_point(first, second, disable_fraction, disable_floor);
+        EXPECT_EQ(point.slew, 2u);
+        EXPECT_EQ(point.load, 2u);
+        EXPECT_TRUE(point.moved);
+    }
+    fall[2][2] = 0.30;
+    EXPECT_ANY_THROW(apart_point(rise, fall, disable_fraction, disable_floor));
+    EXPECT_ANY_THROW(apart_point(rise, {{0.1}}, disable_fraction, disable_floor));
+    EXPECT_ANY_THROW(apart_point({}, {}, disable_fraction, disable_floor));
+}
+
+TEST(ThreeStateChecks, LargerStateInEitherOrder)
+{
+    for (bool reversed : {false, true}) {
+        std::vector<characterise::Named> rises = {{"!A&TE_B", 5.5}, {"A&TE_B", 2.1}};
+        std::vector<characterise::Named> falls = {{"!A&TE_B", 2.2}, {"A&TE_B", 6.4}};
+        if (reversed) {
+            std::reverse(rises.begin(), rises.end());
+            std::reverse(falls.begin(), falls.end());
+        }
+        OutputValues values = larger_states(rises, falls);
+        EXPECT_EQ(values.rise_when, "!A&TE_B");
+        EXPECT_EQ(values.fall_when, "A&TE_B");
+        EXPECT_DOUBLE_EQ(values.rise, 5.5);
+        EXPECT_DOUBLE_EQ(values.fall, 6.4);
+        EXPECT_DOUBLE_EQ(values.mean, 5.95);
+    }
+    EXPECT_ANY_THROW(larger_states({}, {{"A&TE_B", 6.4}}));
+    EXPECT_ANY_THROW(larger_states({{"A&TE_B", std::nan("")}}, {{"A&TE_B", 6.4}}));
+}
+
+TEST(ThreeStateChecks, ChargeJustPastTheBoundFails)
+{
+    ChargeVerdict inside = judge_charge(100, 104.9, 52, 200, charge_fraction);
+    EXPECT_TRUE(inside.matches);
+    EXPECT_TRUE(inside.half_misses);
+    EXPECT_TRUE(inside.double_misses);
+    EXPECT_FALSE(judge_charge(100, 105.1, 52, 200, charge_fraction).matches);
+    EXPECT_FALSE(judge_charge(100, 94.9, 52, 200, charge_fraction).matches);
+    EXPECT_TRUE(judge_charge(100, 95.1, 52, 200, charge_fraction).matches);
+
+    // Flag a bench that cannot tell a halved or doubled capacitor
+    EXPECT_FALSE(judge_charge(100, 100, 95.5, 200, charge_fraction).half_misses);
+    EXPECT_FALSE(judge_charge(100, 100, 52, 104.5, charge_fraction).double_misses);
+    EXPECT_ANY_THROW(judge_charge(0, 100, 52, 200, charge_fraction));
+    EXPECT_ANY_THROW(judge_charge(100, std::nan(""), 52, 200, charge_fraction));
+}
+
+TEST(ThreeStateChecks, KitCapacitanceFallsBackToCapacitance)
+{
+    auto document = liberty::read_file(test::case_path("evidence/output-pins.lib"));
+    const liberty::Node& cell = document.library().group("cell", "three_state_cell");
+    KitCapacitance edge = kit_capacitance(cell.group("pin", "A"), "rise_capacitance");
+    EXPECT_EQ(edge.attribute, "rise_capacitance");
+    EXPECT_DOUBLE_EQ(edge.value, 0.0018);
+    KitCapacitance single = kit_capacitance(cell.group("pin", "Z"), "fall_capacitance");
+    EXPECT_EQ(single.attribute, "capacitance");
+    EXPECT_DOUBLE_EQ(single.value, 0.0027);
+    EXPECT_ANY_THROW(kit_capacitance(cell.group("pin", "TE_B"), "rise_capacitance"));
 }
 
 class Evidence : public ::testing::TestWithParam<std::string> {};
@@ -986,7 +1448,7 @@ TEST_P(Evidence, PinCapacitanceFromSlowestState)
         size_t load = middle(loads.size());
         for (const auto& pin : library.pins(cell, "input")) {
             auto timings = library.timings(cell, pin);
-            if (timings.size() < 2)
+            if (timings.size() < 2 || timing_type(*timings.front()) != "combinational")
                 continue;
             ++judged;
 
@@ -1036,6 +1498,55 @@ TEST_P(Evidence, PinCapacitanceFromSlowestState)
     EXPECT_GT(judged, 0) << "no pin of the sample has two states";
 }
 
+TEST_P(Evidence, EnableCapacitanceFromLargerState)
+{
+    const Kit& kit = kit_facts(GetParam());
+    Library library(characterised_library(kit.name));
+    auto rows = read_capacitance(kit.name);
+    auto pin_states = read_pin_states(kit.name);
+    int judged = 0;
+
+    for (const auto& cell : characterised_cells(kit.name)) {
+        auto arcs = characterise::enumerate_arcs(kit.document->library().group("cell", cell));
+        auto slews = library.slews(cell);
+        auto loads = library.loads(cell);
+        double slew = slews[middle(slews.size())];
+        double load = loads[middle(loads.size())];
+        for (const auto& states : arcs.pins) {
+            if (!states.enable)
+                continue;
+            ++judged;
+
+            // Take each edge from the state with the larger switching case at the middle point
+            const auto& chosen = states_of(pin_states, cell, states.input);
+            for (const std::string edge : {"rise", "fall"}) {
+                std::vector<characterise::Named> values;
+                for (const auto& state : states.sensitizing) {
+                    std::string when = characterise::when_text(state.sides, states.sides);
+                    const Row& row = find_row(rows, {cell, states.input, when}, "switching", edge, slew, load);
+                    values.push_back({when, row.capacitance_ff});
+                }
+                std::string larger = characterise::greatest_named(values);
+                double written = library.pin(cell, states.input, edge + "_capacitance") * 1e3;
+                EXPECT_EQ(edge == "rise" ? chosen.rise_when : chosen.fall_when, larger)
+                    << cell << " " << states.input << " " << edge;
+                for (const auto& [when, value] : values) {
+                    test::progress(cell + " " + states.input + " " + edge + " when " + when + ": case " + show(value) +
+                                   " fF" + (when == larger ? ", larger; Liberty " + show(written) + " fF"
+                                                           : " (" + percent(value / written - 1) + " off Liberty)"));
+                    if (when == larger)
+                        EXPECT_NEAR(written, value, digits_fraction * value)
+                            << cell << " " << states.input << " " << edge;
+                    else
+                        EXPECT_GT(std::fabs(written - value), 10 * digits_fraction * value)
+                            << cell << " " << states.input << " " << edge << " when " << when;
+                }
+            }
+        }
+    }
+    EXPECT_GT(judged, 0) << "no cell of the " << run_name() << " run has an enable pin";
+}
+
 TEST_P(Evidence, MillerPartAgainstSecondSimulation)
 {
     const Kit& kit = kit_facts(GetParam());
@@ -1054,8 +1565,8 @@ TEST_P(Evidence, MillerPartAgainstSecondSimulation)
     }
 
     // Simulate a free and an ideally clamped output beside each other
-    Instance free{"free", cell, "A", {}, slew, load, false};
-    Instance clamped{"clamped", cell, "A", {}, slew, 0, true};
+    Instance free{"free", cell, "A", {}, slew, load, Output::free};
+    Instance clamped{"clamped", cell, "A", {}, slew, 0, Output::clamped};
     auto values = simulate(DirectRun(kit, {make_bench(kit, library, cell)}, {free, clamped}, 4e-9));
     auto need = DirectRun::need;
     std::map<std::string, double> direct = {
@@ -1091,7 +1602,7 @@ TEST_P(Evidence, MaxCapacitanceAgainstDirectRun)
     double load = library.pin(cell, "Y", "max_capacitance");
     double limit = library.pin(cell, "Y", "max_transition");
 
-    Instance instance{"limit", cell, "A", {}, slew, load, false};
+    Instance instance{"limit", cell, "A", {}, slew, load, Output::free};
     auto values = simulate(DirectRun(kit, {make_bench(kit, library, cell)}, {instance}, 12e-9));
     auto need = DirectRun::need;
     double fall_ns = (need(values, "falllower_limit") - need(values, "fallupper_limit")) / kit.derate * 1e9;
@@ -1202,27 +1713,28 @@ std::map<std::pair<std::string, std::string>, Screen> read_screens(const std::st
     return screens;
 }
 
-// One kind of capacitance case of a pin in one side state
+// One kind of capacitance case of a pin in one side state, and what the direct deck does with
+// the output to give it
 struct SideCase {
     PinState state;
     characterise::State sides;
     std::string kind;
     bool starts_high = true;
+    Output output = Output::free;
 };
 
-// Every case that capacitance.csv must hold for a cell, from the kit's function and the screen:
+// Every case that capacitance.csv must hold for a cell, from the kit's functions and the screen:
 // switching in each sensitizing state the screen kept, held in every sensitizing state, and
-// insensitive in every other state
-std::vector<SideCase> side_cases(const Kit& kit, const std::string& cell,
+// insensitive in every other state. An enable pin is switching, from the enable transients, and
+// held in each of its states; a three-state output is disabled in every state that floats it.
+std::vector<SideCase> side_cases(const liberty::Node& kit_cell,
                                  const std::map<std::pair<std::string, std::string>, Screen>& screens,
                                  std::vector<PinState>& dropped)
 {
-    const liberty::Node& kit_cell = kit.document->library().group("cell", cell);
+    std::string cell = kit_cell.first_name();
     auto arcs = characterise::enumerate_arcs(kit_cell);
     std::vector<SideCase> cases;
     for (const auto& states : arcs.pins) {
-        if (states.enable)
-            throw std::runtime_error(cell + " " + states.input + " switches three_state, which this gate does not plan");
         const characterise::OutputPin* output = nullptr;
         for (const auto& pin : arcs.outputs)
             if (pin.name == states.output)
@@ -1233,6 +1745,25 @@ std::vector<SideCase> side_cases(const Kit& kit, const std::string& cell,
         auto when = [&](const characterise::State& sides) {
             return sides.empty() ? std::string() : characterise::when_text(sides, states.sides);
         };
+
+        // Plan an enable pin, whose bench disables the output on the first edge
+        if (states.enable) {
+            if (screens.count({cell, states.input}))
+                throw std::runtime_error("runs.log screens " + cell + " " + states.input +
+                                         ", an enable pin, which has no state to drop");
+            for (const auto& state : states.sensitizing) {
+                if (state.sense != characterise::Sense::negative)
+                    throw std::runtime_error(cell + " " + states.input + " enables " + states.output +
+                                             " as it rises, which the enable bench cannot run");
+                PinState pin_state{cell, states.input, when(state.sides)};
+                cases.push_back({pin_state, state.sides, "switching", state.level, Output::released});
+                cases.push_back({pin_state, state.sides, "held", state.level, Output::clamped});
+            }
+            if (!states.insensitive.empty())
+                throw std::runtime_error(cell + " " + states.input + " is an enable pin with states that neither "
+                                         "enable nor drive " + states.output + ", which this gate does not plan");
+            continue;
+        }
 
         // Take the screen's verdict, which must name exactly the function's states
         std::vector<std::string> sensitizing;
@@ -1257,18 +1788,77 @@ std::vector<SideCase> side_cases(const Kit& kit, const std::string& cell,
             PinState pin_state{cell, states.input, sensitizing[index]};
             bool high = state.sense == characterise::Sense::negative;
             if (std::find(screened.begin(), screened.end(), pin_state.when) == screened.end())
-                cases.push_back({pin_state, state.sides, "switching", high});
+                cases.push_back({pin_state, state.sides, "switching", high, Output::free});
             else
                 dropped.push_back(pin_state);
-            cases.push_back({pin_state, state.sides, "held", high});
+            cases.push_back({pin_state, state.sides, "held", high, Output::clamped});
         }
         for (const auto& sides : states.insensitive) {
             characterise::State levels = sides;
             levels[states.input] = false;
-            cases.push_back({{cell, states.input, when(sides)}, sides, "insensitive", function.evaluate(levels)});
+            cases.push_back({{cell, states.input, when(sides)}, sides, "insensitive", function.evaluate(levels),
+                             Output::still});
         }
     }
+
+    // Ramp each three-state output in every state that floats it
+    for (const auto& output : arcs.outputs) {
+        if (output.three_state.empty())
+            continue;
+        auto floating = characterise::disabled_states(arcs, output.name);
+        if (floating.empty())
+            throw std::runtime_error(cell + " " + output.name + " has three_state '" + output.three_state +
+                                     "' and no state that floats it");
+        for (const auto& state : floating)
+            cases.push_back({{cell, output.name, characterise::when_text(state, arcs.inputs)}, state, "disabled", true,
+                             Output::ramped});
+    }
     return cases;
+}
+
+TEST(CapacitanceRows, ThreeStateCellPlansEveryCase)
+{
+    auto document = liberty::read_file(test::case_path("char/three_state_cells.lib"));
+    std::vector<PinState> dropped;
+    auto cases = side_cases(document.library().group("cell", "small_ebufn"), {}, dropped);
+    std::vector<std::string> planned;
+    for (const auto& entry : cases) {
+        std::string output = entry.output == Output::free       ? "free"
+                             : entry.output == Output::clamped  ? "clamped"
+                             : entry.output == Output::released ? "released"
+                             : entry.output == Output::ramped   ? "ramped"
+                                                                : "still";
+        planned.push_back(entry.state.pin + " " + entry.state.when + " " + entry.kind + " " + output +
+                          (entry.starts_high ? " high" : " low"));
+    }
+    EXPECT_EQ(planned, (std::vector<std::string>{
+                           "A !TE_B switching free low", "A !TE_B held clamped low",
+                           "TE_B !A switching released low", "TE_B !A held clamped low",
+                           "TE_B A switching released high", "TE_B A held clamped high",
+                           "Z !A&TE_B disabled ramped high", "Z A&TE_B disabled ramped high"}));
+    EXPECT_TRUE(dropped.empty());
+}
+
+TEST(CapacitanceRows, ThreeStateCaseTheGateCannotRunFails)
+{
+    auto refusal = [](const liberty::Node& cell, const std::map<std::pair<std::string, std::string>, Screen>& screens) {
+        std::vector<PinState> dropped;
+        try {
+            side_cases(cell, screens, dropped);
+        } catch (const std::exception& error) {
+            test::progress(error.what());
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    auto document = liberty::read_file(test::case_path("evidence/output-pins.lib"));
+    EXPECT_NE(refusal(document.library().group("cell", "rising_enable"), {}).find("as it rises"), std::string::npos);
+
+    // Refuse a screen line for an enable pin, whose states the characteriser never screens
+    auto small = liberty::read_file(test::case_path("char/three_state_cells.lib"));
+    std::map<std::pair<std::string, std::string>, Screen> screens;
+    screens[{"small_ebufn", "TE_B"}] = Screen{{"!A", "A"}, {}};
+    EXPECT_NE(refusal(small.library().group("cell", "small_ebufn"), screens).find("an enable pin"), std::string::npos);
 }
 
 // Rows of capacitance.csv by cell, pin, state, kind and edge
@@ -1438,13 +2028,13 @@ std::string utc_now()
 std::string capacitance_report(const std::vector<KitGate>& kits, const std::string& stamp)
 {
     std::ostringstream out;
-    out << "# Input capacitance off the grid\n\n"
+    out << "# Pin capacitance off the grid\n\n"
         << "Generated by chalk_evidence in full mode from `make libs` (Evidence.CapacitanceOffTheGridEveryPin); "
            "rerun it rather than edit.\n"
         << "Run of " << stamp << ".\n\n"
         << "Every capacitance case of every side state in the full characterisation (switching over slew and load, "
-           "held and insensitive over slew) is compared with a direct ngspice run of its own at the middle of the "
-           "first, the middle and the last grid interval. A case passes within "
+           "held, insensitive and disabled over slew) is compared with a direct ngspice run of its own at the middle "
+           "of the first, the middle and the last grid interval. A case passes within "
         << show(off_grid_fraction * 100) << " % of the direct value or " << show(off_grid_floor * 1e15)
         << " fF, whichever is larger. The library written by the characterisation is judged, and it must be the "
            "committed one byte for byte.\n\n"
@@ -1728,7 +2318,7 @@ TEST_P(Evidence, CapacitanceOffTheGridEveryPin)
     std::vector<PinState> dropped;
     for (const auto& cell : cells) {
         benches.push_back(make_bench(kit, library, cell));
-        planned[cell] = side_cases(kit, cell, screens, dropped);
+        planned[cell] = side_cases(kit.document->library().group("cell", cell), screens, dropped);
     }
     for (const auto& state : dropped)
         test::progress(describe(state) + " was dropped by the screen, so only its held case is judged off the grid");
@@ -1767,20 +2357,29 @@ TEST_P(Evidence, CapacitanceOffTheGridEveryPin)
                           << " case of " << std::get<0>(key) << " " << std::get<1>(key) << " when '"
                           << std::get<2>(key) << "', which the kit's function and the screen do not give";
     std::string counts = std::to_string(cells.size()) + " cells with " + std::to_string(kinds["switching"]) +
-                         " switching, " + std::to_string(kinds["held"]) + " held and " +
-                         std::to_string(kinds["insensitive"]) + " insensitive cases, each judged for both edges at " +
+                         " switching, " + std::to_string(kinds["held"]) + " held, " +
+                         std::to_string(kinds["insensitive"]) + " insensitive and " +
+                         std::to_string(kinds["disabled"]) + " disabled cases, each judged for both edges at " +
                          "three points. The screen dropped " + std::to_string(dropped.size()) + " states.";
     test::progress(counts);
 
     // Plan one deck an interval, every cell side by side. A deck a cell would run the first
     // interval's fine time step over the last interval's long window, which took twice as long.
+    // Cells with a released output get a deck of their own, because the hold at the far rail
+    // stretches the window of every instance beside them.
     std::vector<DirectRun> runs;
     std::vector<OffGridCase> comparisons;
     for (size_t point = 0; point < 3; ++point) {
-        std::vector<Instance> instances;
-        double window = 0;
+        std::vector<Bench> group_benches[2];
+        std::vector<Instance> group_instances[2];
+        std::vector<OffGridCase> group_comparisons[2];
+        double windows[2] = {0, 0};
         for (const auto& bench : benches) {
             const std::string& cell = bench.cell;
+            const auto& cases = planned.at(cell);
+            size_t group = std::any_of(cases.begin(), cases.end(),
+                                       [](const SideCase& entry) { return entry.output == Output::released; });
+            group_benches[group].push_back(bench);
             auto slews = library.slews(cell);
             auto loads = library.loads(cell);
             size_t slew = std::vector<size_t>{0, (slews.size() - 1) / 2, slews.size() - 2}[point];
@@ -1788,7 +2387,7 @@ TEST_P(Evidence, CapacitanceOffTheGridEveryPin)
             double slew_ns = (slews[slew] + slews[slew + 1]) / 2;
             double load_pf = (loads[load] + loads[load + 1]) / 2;
             std::map<std::string, int> numbers;
-            for (const auto& entry : planned.at(cell)) {
+            for (const auto& entry : cases) {
                 Instance instance;
                 std::string stem = lower(cell.substr(kit.prefix.size()) + "_" + entry.state.pin);
                 instance.name = stem + "_" + entry.kind.substr(0, 1) + std::to_string(numbers[stem + entry.kind]++);
@@ -1796,20 +2395,30 @@ TEST_P(Evidence, CapacitanceOffTheGridEveryPin)
                 instance.pin = entry.state.pin;
                 instance.sides = entry.sides;
                 instance.slew_ns = slew_ns;
-                instance.clamped = entry.kind == "held";
-                instance.still = entry.kind == "insensitive";
+                instance.output = entry.output;
                 instance.starts_high = entry.starts_high;
 
                 // Load only the switching output; the characteriser leaves 1 aF on a still one
                 instance.load_pf = entry.kind == "switching" ? load_pf : entry.kind == "insensitive" ? 1e-6 : 0;
-                instances.push_back(instance);
+                group_instances[group].push_back(instance);
+                double& window = windows[group];
                 window = std::max(window, settle_window(kit, library, cell, slew_ns, std::max(instance.load_pf,
                                                                                                  loads.front())));
+                if (instance.output == Output::released)
+                    window = std::max(window, release_window(kit, slew_ns));
                 for (const std::string edge : {"rise", "fall"})
-                    comparisons.push_back({entry, edge, runs.size(), instance.name, slew_ns, instance.load_pf});
+                    group_comparisons[group].push_back({entry, edge, 0, instance.name, slew_ns, instance.load_pf});
             }
         }
-        runs.emplace_back(kit, benches, instances, window);
+        for (size_t group = 0; group < 2; ++group) {
+            if (group_instances[group].empty())
+                continue;
+            for (auto& comparison : group_comparisons[group]) {
+                comparison.run = runs.size();
+                comparisons.push_back(comparison);
+            }
+            runs.emplace_back(kit, group_benches[group], group_instances[group], windows[group]);
+        }
     }
     test::ScratchFolder scratch;
     auto values = simulate(runs, scratch);
@@ -1817,6 +2426,7 @@ TEST_P(Evidence, CapacitanceOffTheGridEveryPin)
     // Compare each direct value with the interpolated case
     std::map<std::string, std::vector<characterise::Pair>> pairs;
     std::map<std::string, std::vector<characterise::Pair>> by_kind;
+    std::map<std::string, std::vector<characterise::Pair>> by_pin;
     for (const auto& comparison : comparisons) {
         const SideCase& entry = comparison.entry;
         const std::string& cell = entry.state.cell;
@@ -1838,6 +2448,8 @@ TEST_P(Evidence, CapacitanceOffTheGridEveryPin)
         pairs["slew window"].push_back({what, slew_table * 1e-15, slew_direct * 1e-15});
         by_kind[entry.kind].push_back(pairs["delay window"].back());
         by_kind[entry.kind].push_back(pairs["slew window"].back());
+        by_pin[cell + " " + entry.state.pin].push_back(pairs["delay window"].back());
+        by_pin[cell + " " + entry.state.pin].push_back(pairs["slew window"].back());
         test::progress(what + ": delay window table " + show(delay_table) + " fF, direct " + show(delay_direct) +
                        " fF; slew window table " + show(slew_table) + " fF, direct " + show(slew_direct) + " fF");
     }
@@ -1845,6 +2457,11 @@ TEST_P(Evidence, CapacitanceOffTheGridEveryPin)
         auto worst = characterise::worst_error(list, off_grid_fraction, off_grid_floor);
         test::progress(kit.name + " " + kind + " cases, both windows, worst " + worst.what + ": " +
                        show(worst.error * 1e15) + " fF of " + show(worst.allowed * 1e15) + " fF allowed");
+    }
+    for (const auto& [pin, list] : by_pin) {
+        auto worst = characterise::worst_error(list, off_grid_fraction, off_grid_floor);
+        test::progress(kit.name + " " + pin + ", " + std::to_string(list.size()) + " values, worst " + worst.what +
+                       ": " + show(worst.error * 1e15) + " fF of " + show(worst.allowed * 1e15) + " fF allowed");
     }
 
     // Judge each window over every case
@@ -2092,6 +2709,374 @@ TEST_P(Evidence, TableHoldsTheSlowestState)
     }
 }
 
+// Enable pins of a characterised cell, with the kit's output function of each
+struct EnablePin {
+    std::string cell;
+    characterise::InputStates states;
+    std::string function;
+};
+
+std::vector<EnablePin> enable_pins(const Kit& kit)
+{
+    std::vector<EnablePin> pins;
+    for (const auto& cell : characterised_cells(kit.name)) {
+        auto arcs = characterise::enumerate_arcs(kit.document->library().group("cell", cell));
+        for (const auto& states : arcs.pins) {
+            if (!states.enable)
+                continue;
+            for (const auto& output : arcs.outputs)
+                if (output.name == states.output)
+                    pins.push_back({cell, states, output.function});
+        }
+    }
+    if (pins.empty())
+        throw std::runtime_error("no cell of the " + run_name() + " run of " + kit.name + " has an enable pin");
+    return pins;
+}
+
+// Level that the output is driven to in a state of an enable pin, from the kit's function with
+// the pin low, since the gate refuses an enable that acts as it rises
+bool driven_level(const EnablePin& pin, const characterise::SideState& state)
+{
+    if (state.sense != characterise::Sense::negative)
+        throw std::runtime_error(pin.cell + " " + pin.states.input +
+                                 " enables as it rises, which this check cannot run");
+    characterise::State levels = state.sides;
+    levels[pin.states.input] = false;
+    return liberty::Function::parse(pin.function).evaluate(levels);
+}
+
+const liberty::Node& disable_timing(const Library& library, const std::string& cell, const std::string& pin)
+{
+    const liberty::Node* found = nullptr;
+    for (const auto* timing : library.timings(cell, pin)) {
+        if (timing_type(*timing) != "three_state_disable")
+            continue;
+        if (found)
+            throw std::runtime_error(library.path() + ": " + cell + " has two disable arcs from " + pin);
+        found = timing;
+    }
+    if (!found)
+        throw std::runtime_error(library.path() + ": " + cell + " has no three_state_disable arc from " + pin);
+    return *found;
+}
+
+TEST_P(Evidence, DisableAgainstSecondSimulation)
+{
+    const Kit& kit = kit_facts(GetParam());
+    Library library(characterised_library(kit.name));
+    for (const auto& pin : enable_pins(kit)) {
+        const std::string& cell = pin.cell;
+        const std::string& input = pin.states.input;
+        const liberty::Node& timing = disable_timing(library, cell, input);
+        auto slews = library.slews(cell);
+        auto loads = library.loads(cell);
+
+        // Take Liberty's convention: cell_rise is 0 to Z, from an output driven low, and cell_fall 1 to Z
+        std::map<std::string, std::vector<std::vector<double>>> tables;
+        std::map<std::string, const characterise::SideState*> states;
+        for (const auto& state : pin.states.sensitizing) {
+            std::string kind = driven_level(pin, state) ? "cell_fall" : "cell_rise";
+            if (states.count(kind))
+                throw std::runtime_error(cell + " " + input + " has two states that give the disable's " + kind +
+                                         ", and this check runs one");
+            states[kind] = &state;
+            tables[kind] = Library::table(timing, kind);
+        }
+        if (states.size() != 2)
+            throw std::runtime_error(cell + " " + input + " lacks a state for the disable's cell_rise or cell_fall");
+
+        // Judge the middle point, or the first point where the two edges lie apart
+        GridPoint point = apart_point(tables["cell_rise"], tables["cell_fall"], disable_fraction, disable_floor);
+        double slew = slews.at(point.slew);
+        double load = loads.at(point.load);
+        test::progress(cell + " " + input + " disable at slew index " + std::to_string(point.slew) + " (" + show(slew) +
+                       " ns) and load index " + std::to_string(point.load) + " (" + show(load) + " pF)" +
+                       (point.moved ? ", not the middle point, where the two edges lie within the bound"
+                                    : ", the middle point"));
+        test::progress("written cell_rise " + show(tables["cell_rise"][point.slew][point.load]) + " ns, cell_fall " +
+                       show(tables["cell_fall"][point.slew][point.load]) + " ns, apart by " +
+                       show(std::fabs(tables["cell_rise"][point.slew][point.load] -
+                                      tables["cell_fall"][point.slew][point.load])) +
+                       " ns against a bound of " + percent(disable_fraction) + " or " + show(disable_floor) + " ns");
+
+        // Ramp the enable pin once, straight, with the output pulled toward the far rail and loaded
+        Bench bench = make_bench(kit, library, cell);
+
+        // Size the stop on the load and 20 fF for the pin itself, several times the kits' Z
+        double start = direct_lead;
+        double ramp = kit.ramp(slew, true);
+        double move = disable_pull * (load * 1e-12 + 20e-15) * std::log(1 / (1 - disable_move));
+        OwnDeck deck;
+        deck.name = cell + " " + input + " disable at " + show(slew) + " ns, " + show(load) + " pF";
+        deck.benches = {bench};
+        deck.step = std::min(ramp / 50, 1e-12);
+        deck.stop = start + ramp + 0.5e-9 + 3 * move;
+        auto level = [&](double fraction) { return characterise::spice_number(fraction * kit.vdd); };
+        auto time = [](double value) { return characterise::spice_number(value); };
+        for (const auto& [kind, state] : states) {
+            bool high = driven_level(pin, *state);
+            std::string name = kind == "cell_rise" ? "low" : "high";
+            std::map<std::string, std::string> nets = {{input, "te_" + name}, {pin.states.output, "z_" + name}};
+            for (const auto& [side, side_level] : state->sides)
+                nets[side] = side_level ? "vpwr" : "vgnd";
+            deck.instances += "Vte_" + name + " te_" + name + " 0 pwl(0 0 " + time(start) + " 0 " +
+                              time(start + ramp) + " " + level(1) + ")\n";
+            deck.instances += "X_" + name + " " + port_nets(bench, nets) + cell + "\n";
+            deck.instances += "Cl_" + name + " z_" + name + " 0 " + characterise::spice_number(load * 1e-12) + "\n";
+            deck.instances += "Rpull_" + name + " z_" + name + " pull_" + name + " " +
+                              characterise::spice_number(disable_pull) + "\n";
+            deck.instances += "Vpull_" + name + " pull_" + name + " 0 " + level(high ? 0 : 1) + "\n";
+            deck.measures += ".meas tran level_" + name + " find v(z_" + name + ") at=" + time(start) + "\n";
+            deck.measures += ".meas tran in_" + name + " when v(te_" + name + ")=" + level(kit.input_rise) +
+                             " rise=1\n";
+            deck.measures += ".meas tran moved_" + name + " when v(z_" + name + ")=" +
+                             level(high ? 1 - disable_move : disable_move) + (high ? " fall=1" : " rise=1") +
+                             " td=" + time(start) + "\n";
+        }
+        auto values = simulate(kit, deck);
+        auto need = DirectRun::need;
+
+        // Check the driven level, then the delay against the written table
+        std::map<std::string, double> measured;
+        for (const auto& [kind, state] : states) {
+            bool high = driven_level(pin, *state);
+            std::string name = kind == "cell_rise" ? "low" : "high";
+            double driven = need(values, "level_" + name);
+            double offset = rail_offset(driven, high, kit.vdd);
+            double delay = (need(values, "moved_" + name) - need(values, "in_" + name)) * 1e9;
+            double written = tables[kind][point.slew][point.load];
+            double allowed = allowed_error(written, disable_fraction, disable_floor);
+            bool passed = within(delay, written, disable_fraction, disable_floor);
+            measured[kind] = delay;
+            PinState shown_state{cell, input, characterise::when_text(state->sides, pin.states.sides)};
+            test::progress(kind + " (" + (high ? "1 to Z" : "0 to Z") + ", " + describe(shown_state) +
+                           "): driven at " + show(driven) + " V, " + percent(offset) +
+                           " of the swing off its rail (bound " + percent(driven_bound) + "); second simulation " +
+                           show(delay) + " ns, table " + show(written) +
+                           " ns, error " + show(delay - written) + " ns of " + show(allowed) + " ns allowed, " +
+                           (passed ? "pass" : "miss"));
+            EXPECT_LE(offset, driven_bound) << cell << " " << input << " " << kind << ": driven at " << driven << " V";
+            EXPECT_TRUE(passed) << cell << " " << input << " " << kind << ": second simulation " << delay
+                                << " ns, table " << written << " ns";
+        }
+
+        // Keep the two edges apart in the second simulation too, so that a swap shows
+        test::progress("second simulation: cell_rise " + show(measured["cell_rise"]) + " ns, cell_fall " +
+                       show(measured["cell_fall"]) + " ns, apart by " +
+                       show(std::fabs(measured["cell_rise"] - measured["cell_fall"])) + " ns");
+        EXPECT_TRUE(apart(measured["cell_rise"], measured["cell_fall"], disable_fraction, disable_floor))
+            << cell << " " << input << ": the two disable edges lie within the bound of each other";
+    }
+}
+
+// States that float a three-state output, with their when strings
+std::vector<std::pair<characterise::State, std::string>> disabled_whens(const Kit& kit, const std::string& cell,
+                                                                        const std::string& output)
+{
+    auto arcs = characterise::enumerate_arcs(kit.document->library().group("cell", cell));
+    std::vector<std::pair<characterise::State, std::string>> whens;
+    for (const auto& state : characterise::disabled_states(arcs, output))
+        whens.push_back({state, characterise::when_text(state, arcs.inputs)});
+    if (whens.empty())
+        throw std::runtime_error(cell + " " + output + " has no state that floats it");
+    return whens;
+}
+
+// Three-state outputs of the characterised cells, by cell
+std::vector<std::pair<std::string, std::string>> three_state_outputs(const Kit& kit)
+{
+    std::vector<std::pair<std::string, std::string>> outputs;
+    for (const auto& cell : characterised_cells(kit.name)) {
+        const liberty::Node& kit_cell = kit.document->library().group("cell", cell);
+        for (const auto* pin : kit_cell.groups("pin"))
+            if (pin->find_attribute("three_state"))
+                outputs.push_back({cell, pin->first_name()});
+    }
+    if (outputs.empty())
+        throw std::runtime_error("no cell of the " + run_name() + " run of " + kit.name + " has a three-state output");
+    return outputs;
+}
+
+TEST_P(Evidence, OutputCapacitanceFromPrintedCharge)
+{
+    const Kit& kit = kit_facts(GetParam());
+    Library library(characterised_library(kit.name));
+    auto rows = read_capacitance(kit.name);
+    for (const auto& [cell, output] : three_state_outputs(kit)) {
+        auto slews = library.slews(cell);
+        double slew = slews[middle(slews.size())];
+
+        // Work charge over window voltage for each state that floats the output
+        std::vector<characterise::Named> rises;
+        std::vector<characterise::Named> falls;
+        for (const auto& [state, when] : disabled_whens(kit, cell, output)) {
+            const Row& rise = find_row(rows, {cell, output, when}, "disabled", "rise", slew, 0);
+            const Row& fall = find_row(rows, {cell, output, when}, "disabled", "fall", slew, 0);
+            auto line = printed_line(kit.name, rise);
+            if (fall.run != rise.run)
+                throw std::runtime_error(cell + " " + output + " when " + when + ": the two edges name other runs");
+            double charge1 = line.at("charge1");
+            double charge2 = line.at("charge2");
+            double rise_ff = std::fabs(charge1) / kit.delay_swing(true) * 1e15;
+            double fall_ff = std::fabs(charge2) / kit.delay_swing(false) * 1e15;
+            test::progress(cell + " " + output + " when " + when + " at " + show(slew) + " ns (" + rise.run +
+                           "): printed charges " + show(charge1) + " and " + show(charge2) + " C over " +
+                           show(kit.delay_swing(true)) + " and " + show(kit.delay_swing(false)) + " V give " +
+                           show(rise_ff) + " and " + show(fall_ff) + " fF; capacitance.csv " +
+                           show(rise.capacitance_ff) + " and " + show(fall.capacitance_ff) + " fF");
+            EXPECT_NEAR(rise.charge_fc, charge1 * 1e15, 1e-4 * std::fabs(charge1 * 1e15)) << cell << " " << when;
+            EXPECT_NEAR(fall.charge_fc, charge2 * 1e15, 1e-4 * std::fabs(charge2 * 1e15)) << cell << " " << when;
+            EXPECT_NEAR(rise.capacitance_ff, rise_ff, 1e-4 * rise_ff) << cell << " " << when;
+            EXPECT_NEAR(fall.capacitance_ff, fall_ff, 1e-4 * fall_ff) << cell << " " << when;
+            rises.push_back({when, rise_ff});
+            falls.push_back({when, fall_ff});
+        }
+
+        // Take the larger state of each edge by hand and compare with the written values
+        OutputValues hand = larger_states(rises, falls);
+        double rise = library.pin(cell, output, "rise_capacitance") * 1e3;
+        double fall = library.pin(cell, output, "fall_capacitance") * 1e3;
+        double mean = library.pin(cell, output, "capacitance") * 1e3;
+        test::progress("by hand rise " + show(hand.rise) + " fF when " + hand.rise_when + ", fall " + show(hand.fall) +
+                       " fF when " + hand.fall_when + ", mean " + show(hand.mean) + " fF; Liberty " + show(rise) +
+                       ", " + show(fall) + " and " + show(mean) + " fF");
+        EXPECT_NEAR(rise, hand.rise, 1e-4 * hand.rise) << cell << " " << output << " rise_capacitance";
+        EXPECT_NEAR(fall, hand.fall, 1e-4 * hand.fall) << cell << " " << output << " fall_capacitance";
+        EXPECT_NEAR(mean, hand.mean, 1e-4 * hand.mean) << cell << " " << output << " capacitance";
+
+        // Keep the states apart, so that the smaller one taken by mistake shows
+        for (const auto& entry : rises) {
+            if (entry.name != hand.rise_when) {
+                EXPECT_GT(std::fabs(entry.value - rise), 10 * 1e-4 * rise) << cell << " rise when " << entry.name;
+            }
+        }
+        for (const auto& entry : falls) {
+            if (entry.name != hand.fall_when) {
+                EXPECT_GT(std::fabs(entry.value - fall), 10 * 1e-4 * fall) << cell << " fall when " << entry.name;
+            }
+        }
+    }
+}
+
+TEST_P(Evidence, OutputCapacitanceAgainstRcCharge)
+{
+    const Kit& kit = kit_facts(GetParam());
+    Library library(characterised_library(kit.name));
+    auto rows = read_capacitance(kit.name);
+    for (const auto& [cell, output] : three_state_outputs(kit)) {
+        auto slews = library.slews(cell);
+        double slew = slews[middle(slews.size())];
+
+        // Find the state Liberty took for each edge, the larger at the middle slew
+        std::vector<characterise::Named> rises;
+        std::vector<characterise::Named> falls;
+        std::map<std::string, characterise::State> levels;
+        for (const auto& [state, when] : disabled_whens(kit, cell, output)) {
+            rises.push_back({when, find_row(rows, {cell, output, when}, "disabled", "rise", slew, 0).capacitance_ff});
+            falls.push_back({when, find_row(rows, {cell, output, when}, "disabled", "fall", slew, 0).capacitance_ff});
+            levels[when] = state;
+        }
+        OutputValues taken = larger_states(rises, falls);
+        double rise_f = library.pin(cell, output, "rise_capacitance") * 1e-12;
+        double fall_f = library.pin(cell, output, "fall_capacitance") * 1e-12;
+
+        // Size R so that a capacitor of the written capacitance charges at the middle slew
+        double mean_f = (rise_f + fall_f) / 2;
+        double span = std::log((1 - kit.slew_lower_rise) / (1 - kit.slew_upper_rise));
+        double resistance = slew * 1e-9 * kit.derate / (mean_f * span);
+        double shortest = resistance * std::min(rise_f, fall_f) / 2;
+        double longest = resistance * std::max(rise_f, fall_f) * 2;
+        double start1 = direct_lead;
+        double window = 12 * longest;
+        double start2 = start1 + window;
+        double step = shortest / 200;
+        test::progress(cell + " " + output + ": R " + show(resistance) + " ohm, RC " + show(resistance * mean_f) +
+                       " s on the mean written capacitance, time step " + show(step) + " s (" +
+                       show(shortest / step) + " steps in the shortest RC)");
+
+        // Drive the pin in each state Liberty took, and the written capacitors halved, whole and doubled
+        Bench bench = make_bench(kit, library, cell);
+        OwnDeck deck;
+        deck.name = cell + " " + output + " RC charge";
+        deck.benches = {bench};
+        deck.step = step;
+        deck.stop = start2 + window;
+        auto time = [](double value) { return characterise::spice_number(value); };
+        auto level = [&](double fraction) { return characterise::spice_number(fraction * kit.vdd); };
+        deck.instances += "Vsource source 0 pulse(0 " + level(1) + " " + time(start1) + " 1p 1p " +
+                          time(window - 1e-12) + " 1)\n";
+        std::vector<std::string> nodes = {"source"};
+        std::map<std::string, std::string> pin_node;
+        for (const std::string& when : {taken.rise_when, taken.fall_when}) {
+            if (pin_node.count(when))
+                continue;
+            std::string node = "z" + std::to_string(pin_node.size());
+            pin_node[when] = node;
+            std::map<std::string, std::string> nets = {{output, node}};
+            for (const auto& [side, side_level] : levels.at(when))
+                nets[side] = side_level ? "vpwr" : "vgnd";
+            deck.instances += "R_" + node + " source " + node + " " + characterise::spice_number(resistance) + "\n";
+            deck.instances += "X_" + node + " " + port_nets(bench, nets) + cell + "\n";
+            nodes.push_back(node);
+        }
+        const std::vector<std::pair<std::string, double>> factors = {{"half", 0.5}, {"whole", 1}, {"double", 2}};
+        const std::vector<std::pair<std::string, double>> written_values = {{"rise", rise_f}, {"fall", fall_f}};
+        for (const auto& [edge, farads] : written_values)
+            for (const auto& [label, factor] : factors) {
+                std::string node = "c_" + edge + "_" + label;
+                deck.instances += "R_" + node + " source " + node + " " + characterise::spice_number(resistance) + "\n";
+                deck.instances += "C_" + node + " " + node + " 0 " + characterise::spice_number(factor * farads) + "\n";
+                nodes.push_back(node);
+            }
+        for (const auto& node : nodes) {
+            deck.measures += ".meas tran up_" + node + " when v(" + node + ")=" + level(kit.input_rise) + " rise=1\n";
+            deck.measures += ".meas tran down_" + node + " when v(" + node + ")=" + level(kit.input_fall) +
+                             " fall=1 td=" + time(start2) + "\n";
+            deck.measures += ".meas tran top_" + node + " find v(" + node + ") at=" + time(start2) + "\n";
+            deck.measures += ".meas tran bottom_" + node + " find v(" + node + ") at=" + time(deck.stop - 2 * step) +
+                             "\n";
+        }
+        auto values = simulate(kit, deck);
+        auto need = DirectRun::need;
+
+        // Check that every node reached both rails
+        for (const auto& node : nodes) {
+            double top = need(values, "top_" + node);
+            double bottom = need(values, "bottom_" + node);
+            if (rail_offset(top, true, kit.vdd) > 0.01 || rail_offset(bottom, false, kit.vdd) > 0.01)
+                throw std::runtime_error(deck.name + ": " + node + " sat at " + show(top) + " and " + show(bottom) +
+                                         " V, not at both rails");
+        }
+
+        // Compare the times to the delay threshold, counted from the source's own crossing
+        for (const auto& [edge, when] : {std::make_pair(std::string("rise"), taken.rise_when),
+                                         std::make_pair(std::string("fall"), taken.fall_when)}) {
+            std::string measure = edge == "rise" ? "up_" : "down_";
+            double source = need(values, measure + "source");
+            auto delay = [&](const std::string& node) { return need(values, measure + node) - source; };
+            double pin_time = delay(pin_node.at(when));
+            double halved = delay("c_" + edge + "_half");
+            double whole = delay("c_" + edge + "_whole");
+            double doubled = delay("c_" + edge + "_double");
+            ChargeVerdict verdict = judge_charge(pin_time, whole, halved, doubled, charge_fraction);
+            double written = edge == "rise" ? rise_f : fall_f;
+            test::progress(cell + " " + output + " " + edge + " when " + when + ": pin " + show(pin_time * 1e12) +
+                           " ps; written " + edge + "_capacitance " + show(written * 1e15) + " fF " +
+                           show(whole * 1e12) + " ps (" + percent(verdict.error) + ", " +
+                           (verdict.matches ? "pass" : "miss") + "), halved " + show(halved * 1e12) + " ps (" +
+                           percent(verdict.half_error) + "), doubled " + show(doubled * 1e12) + " ps (" +
+                           percent(verdict.double_error) + "); bound " + percent(charge_fraction));
+            EXPECT_TRUE(verdict.matches) << cell << " " << output << " " << edge << "_capacitance " << written * 1e15
+                                         << " fF charges in " << whole << " s, the pin in " << pin_time << " s";
+            EXPECT_TRUE(verdict.half_misses)
+                << cell << " " << output << " " << edge << ": a halved capacitor passes";
+            EXPECT_TRUE(verdict.double_misses)
+                << cell << " " << output << " " << edge << ": a doubled capacitor passes";
+        }
+    }
+}
+
 TEST_P(Evidence, CapacitanceAgainstKitMedian)
 {
     const Kit& kit = kit_facts(GetParam());
@@ -2103,7 +3088,7 @@ TEST_P(Evidence, CapacitanceAgainstKitMedian)
     std::string path = folder + "/capacitance-vs-kit-" + kit.name + ".txt";
     std::ofstream report(path);
     report << "# Generated by chalk_evidence (Evidence.CapacitanceAgainstKitMedian); rerun it rather than edit.\n"
-           << "# Measured input pin capacitance against " << shown(kit.liberty) << ", relative error, bins of 5 %\n";
+           << "# Measured pin capacitance against " << shown(kit.liberty) << ", relative error, bins of 5 %\n";
 
     for (const auto& [label, library_path] :
          std::vector<std::pair<std::string, std::string>>{{run_name(), characterised_library(kit.name)},
@@ -2116,13 +3101,26 @@ TEST_P(Evidence, CapacitanceAgainstKitMedian)
                 const liberty::Node* kit_cell = kit_library.find_group("cell", cell);
                 if (!kit_cell)
                     throw std::runtime_error(kit.liberty + " has no cell " + cell);
-                for (const auto& pin : library.pins(cell, "input")) {
+
+                // Judge every input, and an output that carries a capacitance of its own
+                auto pins = library.pins(cell, "input");
+                for (const auto& output : library.pins(cell, "output"))
+                    if (library.cell(cell).group("pin", output).find_attribute(attribute))
+                        pins.push_back(output);
+                for (const auto& pin : pins) {
                     double measured = library.pin(cell, pin, attribute) * 1e-12;
-                    double reference = kit_cell->group("pin", pin).number(attribute) * kit_unit;
+                    KitCapacitance kit_value = kit_capacitance(kit_cell->group("pin", pin), attribute);
+                    double reference = kit_value.value * kit_unit;
                     pairs.push_back({cell + "/" + pin, measured, reference});
-                    report << "  " << cell << "/" << pin << " " << attribute << " " << show(measured * 1e15)
-                           << " fF, kit " << show(reference * 1e15) << " fF, "
-                           << percent(measured / reference - 1) << "\n";
+                    std::string line = cell + "/" + pin + " " + attribute + " " + show(measured * 1e15) + " fF, kit " +
+                                       show(reference * 1e15) + " fF" +
+                                       (kit_value.attribute == attribute
+                                            ? ""
+                                            : " (the kit gives " + kit_value.attribute + " only)") +
+                                       ", " + percent(measured / reference - 1);
+                    report << "  " << line << "\n";
+                    if (kit_value.attribute != attribute)
+                        test::progress(kit.name + " " + label + " " + line);
                 }
             }
             double median = characterise::median_relative_error(pairs);
