@@ -321,7 +321,7 @@ TEST(ThreeStateRun, EnableDisableAndOutputCapacitance)
     EXPECT_EQ(result.arcs[1].cell_rise.values, enable_high->cell_rise.values);
     EXPECT_EQ(result.arcs[2].cell_rise.values, disable_low->cell_rise.values);
 
-    // Check the disable by hand at the fastest slew: with the driver off, Z
+    // Work out the disable at the fastest slew: with the driver off, Z
     // starts 5/205 of the swing off its rail and moves to 10 % through
     // 200 kohm and CZ plus the load
     double start = 5.0 / 205.0;
@@ -330,7 +330,7 @@ TEST(ThreeStateRun, EnableDisableAndOutputCapacitance)
         double expected = pull_resistance * (2e-15 + load) * std::log((1 - start) / (1 - disable_fraction));
         double measured = result.arcs[2].cell_rise.values[0][column];
         progress("disable at " + std::to_string(load * 1e15) + " fF: " + std::to_string(measured * 1e12) +
-                 " ps, by hand " + std::to_string(expected * 1e12) + " ps");
+                 " ps, worked " + std::to_string(expected * 1e12) + " ps");
         EXPECT_NEAR(measured, expected, 0.05 * expected);
         EXPECT_NEAR(result.arcs[2].cell_fall.values[0][column], expected, 0.05 * expected);
     }

@@ -2933,12 +2933,12 @@ TEST_P(Evidence, OutputCapacitanceFromPrintedCharge)
             falls.push_back({when, fall_ff});
         }
 
-        // Take the larger state of each edge by hand and compare with the written values
+        // Work out the larger state of each edge and compare with the written values
         OutputValues hand = larger_states(rises, falls);
         double rise = library.pin(cell, output, "rise_capacitance") * 1e3;
         double fall = library.pin(cell, output, "fall_capacitance") * 1e3;
         double mean = library.pin(cell, output, "capacitance") * 1e3;
-        test::progress("by hand rise " + show(hand.rise) + " fF when " + hand.rise_when + ", fall " + show(hand.fall) +
+        test::progress("worked rise " + show(hand.rise) + " fF when " + hand.rise_when + ", fall " + show(hand.fall) +
                        " fF when " + hand.fall_when + ", mean " + show(hand.mean) + " fF; Liberty " + show(rise) +
                        ", " + show(fall) + " and " + show(mean) + " fF");
         EXPECT_NEAR(rise, hand.rise, 1e-4 * hand.rise) << cell << " " << output << " rise_capacitance";
