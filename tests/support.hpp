@@ -135,6 +135,28 @@ inline CommandResult run_chalk(const std::string& arguments)
 }
 #endif
 
+struct Shell {
+    int status = -1;
+    std::string output;
+};
+
+// Run a shell command with its stderr merged into its stdout
+inline Shell shell(const std::string& command)
+{
+    progress("run " + command);
+    Shell run;
+    FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
+    if (!pipe)
+        return run;
+    char buffer[4096];
+    std::size_t count = 0;
+    while ((count = std::fread(buffer, 1, sizeof buffer, pipe)) > 0)
+        run.output.append(buffer, count);
+    int status = ::pclose(pipe);
+    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return run;
+}
+
 const std::string hd_tt = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
 const std::string hdll_tt = "sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz";
 

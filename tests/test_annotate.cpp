@@ -110,24 +110,11 @@ std::string annotate_error(liberty::Document& document, const std::vector<ops::M
 }
 
 // Run a command in the source folder and keep its stdout and stderr together
-struct ShellRun {
-    int status = -1;
-    std::string output;
-};
+using ShellRun = chalk::test::Shell;
 
 ShellRun run_shell(const std::string& command)
 {
-    ShellRun run;
-    FILE* pipe = ::popen(("cd '" + std::string(CHALK_SOURCE_DIR) + "' && " + command + " 2>&1").c_str(), "r");
-    if (!pipe)
-        return run;
-    char buffer[4096];
-    std::size_t count = 0;
-    while ((count = std::fread(buffer, 1, sizeof buffer, pipe)) > 0)
-        run.output.append(buffer, count);
-    int status = ::pclose(pipe);
-    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return run;
+    return chalk::test::shell("cd '" + std::string(CHALK_SOURCE_DIR) + "' && " + command);
 }
 
 } // namespace

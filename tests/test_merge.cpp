@@ -19,6 +19,8 @@
 
 using chalk::test::case_path;
 using chalk::test::progress;
+using chalk::test::shell;
+using chalk::test::Shell;
 using chalk::test::read_text;
 using chalk::test::ScratchFolder;
 
@@ -825,26 +827,6 @@ TEST(Merge, RefusedRunLeavesAnOldOutputAlone)
 // Kit merges, read back in OpenSTA and Yosys
 
 namespace {
-
-struct Shell {
-    int status = -1;
-    std::string output;
-};
-
-Shell shell(const std::string& command)
-{
-    Shell run;
-    FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
-    if (!pipe)
-        return run;
-    char buffer[4096];
-    std::size_t count = 0;
-    while ((count = std::fread(buffer, 1, sizeof buffer, pipe)) > 0)
-        run.output.append(buffer, count);
-    int status = ::pclose(pipe);
-    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return run;
-}
 
 bool on_path(const std::string& tool)
 {

@@ -19,6 +19,8 @@
 using chalk::liberty::Node;
 using chalk::test::case_path;
 using chalk::test::progress;
+using chalk::test::shell;
+using chalk::test::Shell;
 using chalk::test::read_text;
 using chalk::test::ScratchFolder;
 
@@ -167,27 +169,6 @@ void expect_refused(const Result& result, const ScratchFolder& scratch, const st
     EXPECT_NE(result.error.find(reason), std::string::npos) << "wanted '" << reason << "' in: " << result.error;
     EXPECT_EQ(result.output, "");
     EXPECT_EQ(scratch.entries(), 0u) << "a refused run left a file behind";
-}
-
-struct Shell {
-    int status = -1;
-    std::string output;
-};
-
-// Run a shell command with stdout and stderr together
-Shell shell(const std::string& command)
-{
-    Shell run;
-    FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
-    if (!pipe)
-        return run;
-    char buffer[4096];
-    std::size_t count = 0;
-    while ((count = std::fread(buffer, 1, sizeof buffer, pipe)) > 0)
-        run.output.append(buffer, count);
-    int status = ::pclose(pipe);
-    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return run;
 }
 
 } // namespace

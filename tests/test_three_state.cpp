@@ -16,6 +16,8 @@
 using namespace chalk::characterise;
 using chalk::test::case_path;
 using chalk::test::progress;
+using chalk::test::shell;
+using chalk::test::Shell;
 using chalk::test::read_text;
 using chalk::test::ScratchFolder;
 
@@ -113,28 +115,6 @@ std::string enable_line(double preset, double settle, const std::string& out)
 Record enable_record(double preset, double settle, const std::string& out = "4.1e-10")
 {
     return parse_record(enable_line(preset, settle, out), enable_names);
-}
-
-struct Shell {
-    int status = -1;
-    std::string output;
-};
-
-// Run a command with its stderr merged into its stdout
-Shell shell(const std::string& command)
-{
-    progress("run " + command);
-    Shell run;
-    FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
-    if (!pipe)
-        return run;
-    char buffer[4096];
-    std::size_t count = 0;
-    while ((count = std::fread(buffer, 1, sizeof buffer, pipe)) > 0)
-        run.output.append(buffer, count);
-    int status = ::pclose(pipe);
-    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-    return run;
 }
 
 // Lines of TEXT that start with one of STARTS
