@@ -5,7 +5,6 @@ compose ramp2 values {ramps2}
 compose load values {loads}
 compose window values {windows}
 alter rhold = 1e12
-alter rpull = 1e12
 alter @vhold[pulse] = [ {out_final} {out_final} 0 1p 1p 1 2 ]
 foreach k {points}
   let ramp1_now = ramp1[$k]

@@ -4,7 +4,6 @@
 compose ramp2 values {ramps2}
 compose window values {windows}
 alter cload = 1e-18
-alter rpull = 1e12
 alter rhold = 1e-3
 foreach k {points}
   let ramp1_now = ramp1[$k]

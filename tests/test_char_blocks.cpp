@@ -249,7 +249,7 @@ TEST(Blocks, OutputDeckRampsTheClamp)
     EXPECT_TRUE(contains(deck, "alter @vin_te_b[pulse] = [ 1.8 1.8 0 1p 1p 1 2 ]")) << deck;
     EXPECT_TRUE(contains(deck, "alter rhold = 1e-3")) << deck;
     EXPECT_TRUE(contains(deck, "alter cload = 1e-18")) << deck;
-    EXPECT_TRUE(contains(deck, "alter rpull = 1e12")) << deck;
+    EXPECT_FALSE(contains(deck, "rpull")) << deck;
     EXPECT_TRUE(contains(deck, "alter @vhold[pulse] = [ 0 1.8 $&start1")) << deck;
     EXPECT_TRUE(contains(deck, "when v(hold)=0.9 rise=1")) << deck;
     EXPECT_TRUE(contains(deck, "integ i(vhold) from=$&inearly2 to=$&inlate2")) << deck;
@@ -284,31 +284,44 @@ TEST(Blocks, EnableDeckHoldsAndReleases)
     EXPECT_TRUE(contains(deck, "meas tran out2 when v(out)=0.9 rise=1 td=$&start2")) << deck;
     EXPECT_TRUE(contains(deck, "meas tran in2 when v(in_te_b)=0.9 fall=1 td=$&start2")) << deck;
     EXPECT_TRUE(contains(deck, "meas tran preset2 find v(out) at=$&start2")) << deck;
-    EXPECT_TRUE(contains(deck, "alter rpull = 1e12")) << deck;
+    EXPECT_FALSE(contains(deck, "rpull")) << deck;
     EXPECT_FALSE(contains(deck, "out1")) << deck;
 
     // Leave the switch open after the sweep
     EXPECT_EQ(deck.substr(deck.rfind("alter")), "alter @vrelease[pulse] = [ 0 0 0 1p 1p 1 2 ]\n");
 }
 
-TEST(Blocks, DisableDeckPullsAndTimesTheMove)
+TEST(Blocks, DisableDeckHoldsTheOutputAndTimesItsCurrent)
 {
     Fields fields = block_fields(enable_setup());
     fields["ramps1"] = "1e-11 2e-11 2e-11";
     fields["ramps2"] = "1e-11 2e-11 2e-11";
-    fields["windows"] = "4e-10 5e-10 5e-10";
-    fields["loads"] = "5e-16 1e-15 1e-15";
+    fields["windows"] = "1.01e-09 1.02e-09 1.02e-09";
     fields["points"] = "0 1";
-    fields["pull"] = "200000";
-    fields["far"] = "0";
-    fields["moved_v1"] = "1.62";
-    fields["moved_dir1"] = "fall";
+    fields["held"] = "1.62";
+    fields["fraction"] = "0.1";
+    fields["off_dir1"] = "fall";
+    fields["step_limit"] = "2e-12";
     std::string deck = fill_file(std::string(CHALK_SOURCE_DIR) + "/decks/disable.ctl", fields);
+    progress(deck.substr(0, deck.find('\n')));
     EXPECT_FALSE(contains(deck, "{"));
-    EXPECT_TRUE(contains(deck, "alter rpull = 200000\nalter @vpull[pulse] = [ 0 0 0 1p 1p 1 2 ]")) << deck;
-    EXPECT_TRUE(contains(deck, "meas tran level1 find v(out) at=$&start1")) << deck;
+
+    // Hold Z through 1 mohm at 1.62 V, with no load, and ramp TE_B up once
+    EXPECT_TRUE(contains(deck, "alter rhold = 1e-3\nalter @vhold[pulse] = [ 1.62 1.62 0 1p 1p 1 2 ]")) << deck;
+    EXPECT_TRUE(contains(deck, "alter cload = 1e-18")) << deck;
+    EXPECT_TRUE(contains(deck, "alter @vin_te_b[pulse] = [ 0 1.8 $&start1 $&ramp1_now $&ramp1_now $&window_now 1 ]"))
+        << deck;
+    EXPECT_TRUE(contains(deck, "if step > 2e-12\n    let step = 2e-12")) << deck;
+
+    // Time the last fall of the current through a tenth of its value before the edge
+    EXPECT_TRUE(contains(deck, "meas tran current1 find i(vhold) at=$&start1")) << deck;
+    EXPECT_TRUE(contains(deck, "let target1 = current1 * 0.1")) << deck;
     EXPECT_TRUE(contains(deck, "meas tran in1 when v(in_te_b)=0.9 rise=1")) << deck;
-    EXPECT_TRUE(contains(deck, "meas tran moved1 when v(out)=1.62 fall=1 td=$&start1")) << deck;
+    EXPECT_TRUE(contains(deck, "meas tran off1 when i(vhold)=$&target1 fall=last td=$&start1")) << deck;
+    EXPECT_TRUE(contains(deck, "let last1 = i(vhold)[length(time) - 1]")) << deck;
     EXPECT_TRUE(contains(deck, "R disable $k pin=TE_B when=A ")) << deck;
-    EXPECT_EQ(deck.substr(deck.rfind("alter")), "alter rpull = 1e12\n");
+    EXPECT_FALSE(contains(deck, "rpull")) << deck;
+
+    // Let the output go after the sweep
+    EXPECT_TRUE(contains(deck, "\nalter rhold = 1e12\nalter @vhold[pulse] = [ 0 0 1n 10p 10p 1 2 ]\n")) << deck;
 }

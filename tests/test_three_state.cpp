@@ -7,6 +7,7 @@
 #include "liberty/validate.hpp"
 #include "support.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -89,18 +90,19 @@ std::string decks()
     return std::string(CHALK_SOURCE_DIR) + "/decks";
 }
 
-// One disable result line: the edge starts at 20 ps, crosses the threshold at 70 ps
-std::string disable_line(int point, double level, const std::string& moved)
+// One disable result line of an output driven high: the edge starts at 20 ps
+// and crosses the threshold at 70 ps, with 40 uA into the held output before it
+std::string disable_line(int point, const std::string& off, double last = 1e-7, double current = 40e-6)
 {
-    return "R disable " + std::to_string(point) + " pin=TE_B when=A start1=2e-11 ramp1=1e-10 load=1e-15 "
-           "window=1e-09 level1=" + spice_number(level) + " in1=7e-11 moved1=" + moved;
+    return "R disable " + std::to_string(point) + " pin=TE_B when=A start1=2e-11 ramp1=1e-10 window=1.1e-09 "
+           "current1=" + spice_number(current) + " in1=7e-11 off1=" + off + " last1=" + spice_number(last);
 }
 
-std::vector<DisablePoint> read_lines(const std::vector<std::string>& lines, bool driven_high)
+std::vector<DisablePoint> read_lines(const std::vector<std::string>& lines, bool driven_high = true)
 {
-    std::vector<std::pair<double, double>> points(lines.size(), {0.1e-9, 1e-15});
+    std::vector<double> slews(lines.size(), 0.1e-9);
     auto records = collect(lines, "disable", static_cast<int>(lines.size()), disable_names, "TE_B", "A");
-    return read_disable(records, points, "disable-1-TE_B-A-grid", driven_high, vdd);
+    return read_disable(records, slews, "disable-1-TE_B-A-slews", driven_high);
 }
 
 // One enable result line whose enabling edge starts at 300 ps
@@ -134,74 +136,130 @@ std::vector<std::string> lines_starting(const std::string& text, const std::vect
 
 // Disable records
 
-TEST(DisableRecords, DelayRunsFromTheInputCrossingToTheMove)
+TEST(DisableRecords, DelayRunsFromTheInputCrossingToTheFallOfTheCurrent)
 {
-    auto points = read_lines({disable_line(0, 1.78, "3.2e-10"), disable_line(1, 1.75, "5.7e-10")}, true);
+    auto points = read_lines({disable_line(0, "3.2e-10"), disable_line(1, "5.7e-10")});
     ASSERT_EQ(points.size(), 2u);
     EXPECT_NEAR(points[0].delay, 250e-12, 1e-18);
     EXPECT_NEAR(points[1].delay, 500e-12, 1e-18);
-    EXPECT_DOUBLE_EQ(points[1].level, 1.75);
+    EXPECT_DOUBLE_EQ(points[1].current, 40e-6);
     EXPECT_EQ(points[1].point, 1);
-    EXPECT_EQ(points[1].block, "disable-1-TE_B-A-grid");
+    EXPECT_EQ(points[1].block, "disable-1-TE_B-A-slews");
 }
 
-TEST(DisableRecords, DrivenOutputJustWithinItsRailPasses)
+TEST(DisableRecords, DriverOffBeforeTheThresholdKeepsItsSign)
 {
-    // Sit 4.95 % of the swing off each rail
-    double off = 0.0495 * vdd;
-    EXPECT_EQ(read_lines({disable_line(0, vdd - off, "3.2e-10")}, true).size(), 1u);
-    EXPECT_EQ(read_lines({disable_line(0, off, "3.2e-10")}, false).size(), 1u);
+    // Fall to a tenth at 50 ps, 20 ps before the input crosses its threshold
+    auto points = read_lines({disable_line(0, "5e-11")});
+    EXPECT_NEAR(points[0].delay, -20e-12, 1e-18);
 }
 
-TEST(DisableRecords, DrivenOutputJustOffItsRailFails)
+TEST(DisableRecords, CurrentJustUnderTheFractionAtTheEndPasses)
 {
-    // Sit 5.05 % of the swing off each rail, and name the level and the share
-    double off = 0.0505 * vdd;
-    std::string high = error_of([&] { read_lines({disable_line(0, vdd - off, "3.2e-10")}, true); });
+    // End at 9.99 % of the current before the edge, either way round, in both levels
+    for (double sign : {1.0, -1.0}) {
+        EXPECT_EQ(read_lines({disable_line(0, "3.2e-10", sign * 0.0999 * 40e-6)}).size(), 1u);
+        EXPECT_EQ(read_lines({disable_line(0, "3.2e-10", sign * 0.0999 * 40e-6, -40e-6)}, false).size(), 1u);
+    }
+}
+
+TEST(DisableRecords, CurrentJustOverTheFractionAtTheEndFails)
+{
+    // End at 10.01 % of the current before the edge, and name the share and the point
+    std::string high = error_of([] { read_lines({disable_line(0, "3.2e-10", 0.1001 * 40e-6)}); });
     progress(high);
-    EXPECT_TRUE(contains(high, "1.709 V")) << high;
-    EXPECT_TRUE(contains(high, "5.05 %")) << high;
+    EXPECT_TRUE(contains(high, "10.01 %")) << high;
     EXPECT_TRUE(contains(high, "point 0")) << high;
-    std::string low = error_of([&] { read_lines({disable_line(0, off, "3.2e-10")}, false); });
-    EXPECT_TRUE(contains(low, "0.0909 V")) << low;
-
-    // Take a level at the other rail for the state whose rail it is not
-    EXPECT_FALSE(error_of([&] { read_lines({disable_line(0, 0.01, "3.2e-10")}, true); }).empty());
+    std::string low = error_of([] { read_lines({disable_line(0, "3.2e-10", 0.1001 * 40e-6, -40e-6)}, false); });
+    EXPECT_TRUE(contains(low, "10.01 %")) << low;
+    std::string reversed = error_of([] { read_lines({disable_line(0, "3.2e-10", -0.1001 * 40e-6)}); });
+    EXPECT_TRUE(contains(reversed, "10.01 %")) << reversed;
 }
 
-TEST(DisableRecords, OutputThatNeverMovesFails)
+TEST(DisableRecords, CurrentOfTheWrongSignBeforeTheEdgeFails)
+{
+    // Refuse a driver that sinks current while driven high, sources it while driven low, or delivers none
+    std::string high = error_of([] { read_lines({disable_line(0, "3.2e-10", 1e-7, -40e-6)}); });
+    progress(high);
+    EXPECT_TRUE(contains(high, "-40 uA")) << high;
+    EXPECT_TRUE(contains(high, "driven high")) << high;
+    EXPECT_FALSE(error_of([] { read_lines({disable_line(0, "3.2e-10", 1e-7, 40e-6)}, false); }).empty());
+    EXPECT_FALSE(error_of([] { read_lines({disable_line(0, "3.2e-10", 0, 0)}); }).empty());
+}
+
+TEST(DisableRecords, CurrentThatNeverFallsFails)
 {
     // A failed meas leaves its value empty, and a missing line leaves its point out
-    std::string empty = error_of([] { read_lines({disable_line(0, 1.78, "")}, true); });
+    std::string empty = error_of([] { read_lines({disable_line(0, "")}); });
     progress(empty);
-    EXPECT_TRUE(contains(empty, "no number for moved1")) << empty;
+    EXPECT_TRUE(contains(empty, "no number for off1")) << empty;
 
     std::string missing = error_of([] {
-        auto records =
-            collect({disable_line(0, 1.78, "3.2e-10")}, "disable", 2, disable_names, "TE_B", "A");
+        auto records = collect({disable_line(0, "3.2e-10")}, "disable", 2, disable_names, "TE_B", "A");
     });
     progress(missing);
     EXPECT_TRUE(contains(missing, "no result line for point 1")) << missing;
 }
 
-TEST(DisableRecords, MoveOutsideTheWindowFails)
+TEST(DisableRecords, GarbledOrMisplacedCrossingFails)
 {
-    std::string late = error_of([] { read_lines({disable_line(0, 1.78, "1.1e-09")}, true); });
+    std::string late = error_of([] { read_lines({disable_line(0, "1.2e-09")}); });
     EXPECT_TRUE(contains(late, "outside the window at point 0")) << late;
-    std::string early = error_of([] { read_lines({disable_line(0, 1.78, "1e-11")}, true); });
+    std::string early = error_of([] { read_lines({disable_line(0, "1e-11")}); });
     EXPECT_TRUE(contains(early, "outside the window")) << early;
-    std::string garbled = error_of([] { read_lines({disable_line(0, 1.78, "3.2e-10x")}, true); });
-    EXPECT_TRUE(contains(garbled, "moved1")) << garbled;
+    std::string garbled = error_of([] { read_lines({disable_line(0, "3.2e-10x")}); });
+    progress(garbled);
+    EXPECT_TRUE(contains(garbled, "off1")) << garbled;
+    std::string current = error_of([] {
+        parse_record("R disable 0 pin=TE_B when=A start1=2e-11 ramp1=1e-10 window=1.1e-09 current1=4e-5e in1=7e-11 "
+                     "off1=3.2e-10 last1=1e-7",
+                     disable_names);
+    });
+    EXPECT_TRUE(contains(current, "current1")) << current;
 }
 
-TEST(DisableWindow, ResistorAndLoadSetTheStopTime)
+TEST(DisableWindow, RampAndTurnOffTimeSetTheStopTime)
 {
-    // 100 ps ramp, 1 fF load: 0.3 ns and twice 200 kohm x 11 fF x ln(1 / 0.9)
-    double expected = 0.3e-9 + 2 * 200e3 * 11e-15 * std::log(1 / 0.9);
-    EXPECT_NEAR(disable_window(0.1e-9, 1e-15), expected, 1e-15);
-    progress("window " + std::to_string(expected * 1e12) + " ps at 100 ps and 1 fF");
-    EXPECT_GT(disable_window(0.1e-9, 100e-15), disable_window(0.1e-9, 10e-15));
-    EXPECT_GT(disable_window(1e-9, 10e-15), disable_window(0.1e-9, 10e-15));
+    EXPECT_NEAR(disable_window(0.1e-9), 1.1e-9, 1e-18);
+    EXPECT_GT(disable_window(2.5e-9), disable_window(0.1e-9));
+}
+
+// Disable tables
+
+TEST(DisableTables, EachEdgeFromItsDrivenLevelInBothOrders)
+{
+    std::vector<DisableState> states = {{"!A", false, {50e-12, 90e-12, 130e-12}},
+                                        {"A", true, {20e-12, 22e-12, -46e-12}}};
+    for (bool reversed : {false, true}) {
+        if (reversed)
+            std::reverse(states.begin(), states.end());
+        DisableTables tables = disable_tables(states);
+        EXPECT_EQ(tables.rise, (std::vector<double>{50e-12, 90e-12, 130e-12}));
+        EXPECT_EQ(tables.fall, (std::vector<double>{20e-12, 22e-12, -46e-12}));
+    }
+}
+
+TEST(DisableTables, LatestStateOfAnEdgeInBothOrders)
+{
+    // Take the later delay at each slew from either of two states driven high, negative ones too
+    std::vector<DisableState> states = {{"!A", false, {50e-12, 90e-12}},
+                                        {"A&B", true, {20e-12, -46e-12}},
+                                        {"A&!B", true, {25e-12, -50e-12}}};
+    for (bool reversed : {false, true}) {
+        if (reversed)
+            std::swap(states[1], states[2]);
+        DisableTables tables = disable_tables(states);
+        EXPECT_EQ(tables.fall, (std::vector<double>{25e-12, -46e-12}));
+    }
+}
+
+TEST(DisableTables, MissingEdgeOrUnequalListsFail)
+{
+    EXPECT_THROW(disable_tables({}), std::runtime_error);
+    EXPECT_THROW(disable_tables({{"A", true, {20e-12}}}), std::runtime_error);
+    EXPECT_THROW(disable_tables({{"!A", false, {50e-12}}}), std::runtime_error);
+    EXPECT_THROW(disable_tables({{"!A", false, {50e-12}}, {"A", true, {20e-12, 22e-12}}}), std::runtime_error);
+    EXPECT_THROW(disable_tables({{"!A", false, {}}, {"A", true, {}}}), std::runtime_error);
 }
 
 // Enable records
@@ -252,7 +310,7 @@ TEST(ThreeStateBench, OtherCellsKeepTheirCircuit)
     std::string part = fill_file(decks() + "/three_state.cir", {{"output", "Z"}});
     progress(part);
     EXPECT_TRUE(contains(part, "\nSrelease out hold release 0 release_switch\n")) << part;
-    EXPECT_TRUE(contains(part, "\nRpull out pull 1e12\n")) << part;
+    EXPECT_FALSE(contains(part, "Rpull")) << part;
     EXPECT_FALSE(contains(part, ".end")) << part;
 }
 
@@ -270,7 +328,7 @@ TEST(ThreeStateRun, EnableDisableAndOutputCapacitance)
     EXPECT_TRUE(result.capacitance_failures.empty());
     EXPECT_EQ(result.model_loads, 1);
 
-    // Write A's arc, then the enable and the disable of TE_B, over the whole grid
+    // Write A's arc and the enable of TE_B over the whole grid, and its disable over slew alone
     ASSERT_EQ(result.arcs.size(), 3u);
     EXPECT_EQ(result.arcs[0].plan.type, TimingType::combinational);
     EXPECT_EQ(result.arcs[1].plan.type, TimingType::three_state_enable);
@@ -278,8 +336,9 @@ TEST(ThreeStateRun, EnableDisableAndOutputCapacitance)
     EXPECT_EQ(result.arcs[2].plan.type, TimingType::three_state_disable);
     EXPECT_EQ(result.arcs[2].plan.sense, Sense::positive);
     for (const auto& arc : result.arcs) {
-        ASSERT_EQ(arc.cell_rise.values.size(), result.slews.size());
-        EXPECT_EQ(arc.cell_fall.values.back().size(), result.loads.size());
+        bool disable = arc.plan.type == TimingType::three_state_disable;
+        ASSERT_EQ(arc.cell_rise.values.size(), disable ? 1u : result.slews.size());
+        EXPECT_EQ(arc.cell_fall.values.back().size(), disable ? result.slews.size() : result.loads.size());
     }
     EXPECT_TRUE(result.arcs[2].rise_transition.values.empty());
     EXPECT_TRUE(result.arcs[2].fall_transition.values.empty());
@@ -301,18 +360,15 @@ TEST(ThreeStateRun, EnableDisableAndOutputCapacitance)
     EXPECT_EQ(result.arcs[1].cell_rise.values, enable_high->cell_rise.values);
     EXPECT_EQ(result.arcs[2].cell_rise.values, disable_low->cell_rise.values);
 
-    // Work out the disable at the fastest slew: with the driver off, Z
-    // starts 5/205 of the swing off its rail and moves to 10 % through
-    // 200 kohm and CZ plus the load
-    double start = 5.0 / 205.0;
-    for (size_t column = 0; column < result.loads.size(); ++column) {
-        double load = result.loads[column];
-        double expected = pull_resistance * (2e-15 + load) * std::log((1 - start) / (1 - disable_fraction));
-        double measured = result.arcs[2].cell_rise.values[0][column];
-        progress("disable at " + std::to_string(load * 1e15) + " fF: " + std::to_string(measured * 1e12) +
-                 " ps, worked " + std::to_string(expected * 1e12) + " ps");
-        EXPECT_NEAR(measured, expected, 0.05 * expected);
-        EXPECT_NEAR(result.arcs[2].cell_fall.values[0][column], expected, 0.05 * expected);
+    // Keep the two edges of this even-handed cell equal, and each a small part of its ramp
+    for (size_t index = 0; index < result.slews.size(); ++index) {
+        double rise = result.arcs[2].cell_rise.values[0][index];
+        double fall = result.arcs[2].cell_fall.values[0][index];
+        progress("disable at " + std::to_string(result.slews[index] * 1e12) + " ps: 0 to Z " +
+                 std::to_string(rise * 1e12) + " ps, 1 to Z " + std::to_string(fall * 1e12) + " ps");
+        EXPECT_DOUBLE_EQ(rise, fall);
+        EXPECT_GT(rise, 0);
+        EXPECT_LT(rise, 0.1 * result.slews[index] / 0.6);
     }
 
     // Give Z its own 2 fF, A 2 fF and TE_B 3 fF
@@ -355,7 +411,7 @@ TEST(ThreeStateRun, EnableDisableAndOutputCapacitance)
     EXPECT_EQ(circuit.substr(circuit.rfind('\n', circuit.size() - 2)), "\n.end\n") << circuit;
 }
 
-TEST(ThreeStateRun, OutputThatNeverMovesFailsItsDisableAlone)
+TEST(ThreeStateRun, CurrentThatNeverFallsFailsItsDisableAlone)
 {
     ScratchFolder folder;
     CellRun run(three_state_cell("small_ebufn_keep"), test_condition(), half_way(), decks(),
@@ -368,13 +424,45 @@ TEST(ThreeStateRun, OutputThatNeverMovesFailsItsDisableAlone)
     progress(failure.name() + ": " + failure.reason);
     EXPECT_EQ(failure.name(), "small_ebufn_keep Z from TE_B three_state_disable");
     EXPECT_TRUE(contains(failure.reason, "-TE_B-")) << failure.reason;
-    EXPECT_TRUE(contains(failure.reason, "failed meas moved1")) << failure.reason;
+    EXPECT_TRUE(contains(failure.reason, "failed meas off1")) << failure.reason;
     EXPECT_EQ(failure.deck, folder.file("session.ctl"));
     EXPECT_EQ(failure.log, folder.file("ngspice.log"));
     ASSERT_EQ(result.arcs.size(), 2u);
     EXPECT_EQ(result.arcs[1].plan.type, TimingType::three_state_enable);
     EXPECT_TRUE(result.capacitance_failures.empty());
     EXPECT_EQ(result.pins.size(), 3u);
+}
+
+TEST(ThreeStateRun, DisableEdgesComeFromTheirOwnLevels)
+{
+    ScratchFolder folder;
+    CellRun run(three_state_cell("small_ebufn_skew"), test_condition(), half_way(), decks(),
+                folder.path().string());
+    CellResult result = run.run();
+    EXPECT_TRUE(result.failures.empty()) << result.failures.front().reason;
+    ASSERT_EQ(result.arcs.size(), 3u);
+    ASSERT_EQ(result.arcs[2].plan.type, TimingType::three_state_disable);
+
+    // Work out both edges. With Z held, the driver's current follows
+    // 0.5 (1 - tanh(4 (TE_B - centre))) alone, whose centre is 0.9 V with A
+    // high and 1.2 V with A low. It is a tenth of its value at TE_B = 0 where
+    // tanh(4 (TE_B - centre)) = 1 - 0.1 (1 - tanh(-4 centre)), and the delay is
+    // that level less the 0.9 V threshold, over the swing, times the ramp.
+    auto crossing = [](double centre) {
+        return centre + std::atanh(1 - current_fraction * (1 - std::tanh(-4 * centre))) / 4;
+    };
+    for (size_t index = 0; index < result.slews.size(); ++index) {
+        double ramp = result.slews[index] / 0.6;
+        double low = (crossing(1.2) - 0.9) / vdd * ramp;
+        double high = (crossing(0.9) - 0.9) / vdd * ramp;
+        double rise = result.arcs[2].cell_rise.values[0][index];
+        double fall = result.arcs[2].cell_fall.values[0][index];
+        progress("disable at " + std::to_string(result.slews[index] * 1e12) + " ps: 0 to Z " +
+                 std::to_string(rise * 1e12) + " ps (worked " + std::to_string(low * 1e12) + "), 1 to Z " +
+                 std::to_string(fall * 1e12) + " ps (worked " + std::to_string(high * 1e12) + ")");
+        EXPECT_NEAR(rise, low, 0.02 * low);
+        EXPECT_NEAR(fall, high, 0.02 * high);
+    }
 }
 
 TEST(ThreeStateRun, MissingLinesFailTheDisableAndTheOutputCapacitance)
@@ -489,10 +577,23 @@ TEST(ThreeStateCommand, WritesEnableDisableAndOutputCapacitance)
                                                 "TE_B three_state_enable negative_unate",
                                                 "TE_B three_state_disable positive_unate"}));
 
-    // Give the disable its delays over the grid and scalar zero transitions
+    // Give the disable its delays over slew alone, on a template of its own, and scalar zero transitions
+    const auto& over_slew = document.library().group("lu_table_template", "disable_small_ebufn");
+    EXPECT_EQ(over_slew.text("variable_1"), "input_net_transition");
+    EXPECT_FALSE(over_slew.find_attribute("variable_2"));
+    EXPECT_FALSE(over_slew.find_attribute("index_2"));
+    ASSERT_TRUE(over_slew.find_attribute("index_1"));
+    EXPECT_EQ(over_slew.find_attribute("index_1")->values.size(), 1u);
+    EXPECT_FALSE(document.library().find_group("lu_table_template", "disable_small_ebufn_keep"));
     const auto& disable = *timings[2];
-    EXPECT_TRUE(disable.group("cell_rise", "delay_small_ebufn").find_attribute("values"));
-    EXPECT_TRUE(disable.group("cell_fall", "delay_small_ebufn").find_attribute("values"));
+    for (const char* kind : {"cell_rise", "cell_fall"}) {
+        const auto* values = disable.group(kind, "disable_small_ebufn").find_attribute("values");
+        ASSERT_TRUE(values) << kind;
+        ASSERT_EQ(values->values.size(), 1u) << kind;
+        auto numbers = values->values[0].to_numbers();
+        ASSERT_TRUE(numbers) << kind;
+        EXPECT_EQ(numbers->size(), 8u) << kind;
+    }
     EXPECT_EQ(disable.group("rise_transition", "scalar").first_name(), "scalar");
     EXPECT_EQ(disable.group("fall_transition", "scalar").first_name(), "scalar");
     EXPECT_EQ(timings[1]->group("rise_transition", "delay_small_ebufn").first_name(), "delay_small_ebufn");

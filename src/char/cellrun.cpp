@@ -552,32 +552,25 @@ std::optional<std::vector<SwitchingResult>> CellRun::enabling(const Probe& probe
     }
 }
 
-std::optional<std::vector<DisablePoint>> CellRun::disabling(const Disable& disable, const Points& points,
-                                                            const std::string& purpose)
+std::optional<std::vector<DisablePoint>> CellRun::disabling(const Disable& disable, const std::vector<double>& slews)
 {
     const InputStates& states = spec_.arcs.pins[disable.pin];
-    std::vector<double> slews;
-    std::vector<double> loads;
     std::vector<double> windows;
-    for (const auto& [slew, load] : points) {
-        slews.push_back(slew);
-        loads.push_back(load);
-        windows.push_back(disable_window(ramp(slew, true), load));
-    }
+    for (double slew : slews)
+        windows.push_back(disable_window(ramp(slew, true)));
     double vdd = condition_.vdd;
     BlockSetup setup = setup_for(disable.pin, states.sensitizing[disable.state].sides, disable.when, !disable.level);
     Fields fields = sweep_fields(setup, slews, windows);
-    fields["loads"] = join(loads);
-    fields["pull"] = spice_number(pull_resistance);
-    fields["far"] = spice_number(disable.level ? 0 : vdd);
-    fields["moved_v1"] = spice_number(disable.level ? (1 - disable_fraction) * vdd : disable_fraction * vdd);
-    fields["moved_dir1"] = disable.level ? "fall" : "rise";
-    std::string label = next_label("disable", states.input, disable.when, purpose);
+    fields["held"] = spice_number(disable.level ? (1 - hold_fraction) * vdd : hold_fraction * vdd);
+    fields["fraction"] = spice_number(current_fraction);
+    fields["off_dir1"] = disable.level ? "fall" : "rise";
+    fields["step_limit"] = spice_number(disable_step_limit);
+    std::string label = next_label("disable", states.input, disable.when, "slews");
     Reply reply = session_->send(fill_file(decks_ + "/disable.ctl", fields), label);
     try {
-        auto records = collect(reply.lines, "disable", static_cast<int>(points.size()), disable_names,
-                               states.input, disable.when);
-        return read_disable(records, points, label, disable.level, vdd);
+        auto records =
+            collect(reply.lines, "disable", static_cast<int>(slews.size()), disable_names, states.input, disable.when);
+        return read_disable(records, slews, label, disable.level);
     } catch (const MeasureError& error) {
         fail_arc(disable.arc, block_failure(label, error.what(), reply));
         return std::nullopt;
@@ -838,28 +831,14 @@ void CellRun::sweep_grid(const std::vector<double>& slews, size_t rows, const st
     }
 }
 
-void CellRun::sweep_disables(const std::vector<double>& slews, size_t rows, const std::vector<double>& loads,
-                             const std::string& purpose)
+void CellRun::sweep_disables(const std::vector<double>& slews)
 {
     for (auto& disable : disables_) {
         if (!arc_failures_[disable.arc].empty())
             continue;
-        Points points;
-        std::vector<std::pair<size_t, double>> keys;
-        for (size_t slew_index = 0; slew_index < rows; ++slew_index)
-            for (double load : loads) {
-                if (disable.grid.count({slew_index, load}))
-                    continue;
-                points.push_back({slews[slew_index], load});
-                keys.push_back({slew_index, load});
-            }
-        if (points.empty())
-            continue;
-        auto measured = disabling(disable, points, purpose);
-        if (!measured)
-            continue;
-        for (size_t index = 0; index < measured->size(); ++index)
-            disable.grid[keys[index]] = (*measured)[index];
+        auto measured = disabling(disable, slews);
+        if (measured)
+            disable.points = *measured;
     }
 }
 
@@ -893,14 +872,6 @@ void CellRun::add_midpoint_loads(CellResult& result)
             if (runs)
                 measured[index] = *runs;
         }
-        std::map<size_t, std::vector<DisablePoint>> moved;
-        for (size_t index = 0; index < disables_.size(); ++index) {
-            if (!arc_failures_[disables_[index].arc].empty())
-                continue;
-            auto runs = disabling(disables_[index], points, "midpoints");
-            if (runs)
-                moved[index] = *runs;
-        }
 
         // Judge each written table at each midpoint against the mean of its neighbours
         std::vector<double> added;
@@ -923,20 +894,6 @@ void CellRun::add_midpoint_loads(CellResult& result)
                                                    edge));
                         centres.push_back(edge_table({{&measured.at(index)[middle]}}, edge));
                     }
-                    for (size_t index = 0; index < disables_.size(); ++index) {
-                        const Disable& disable = disables_[index];
-                        const InputStates& states = spec_.arcs.pins[disable.pin];
-                        if (disable.arc != arc || !moved.count(index) ||
-                            !gives_edge(states, disable.state, TimingType::three_state_disable, rising))
-                            continue;
-                        StateTable neighbours;
-                        neighbours.delay = {{disable.grid.at({slowest, *lower}).delay,
-                                             disable.grid.at({slowest, *std::next(lower)}).delay}};
-                        sides.push_back(neighbours);
-                        StateTable centre;
-                        centre.delay = {{moved.at(index)[middle].delay}};
-                        centres.push_back(centre);
-                    }
                     if (sides.empty() || !arc_failures_[arc].empty())
                         continue;
                     miss = miss || midpoint_misses(sides, centres);
@@ -958,15 +915,10 @@ void CellRun::add_midpoint_loads(CellResult& result)
             for (size_t middle = 0; middle < middles.size(); ++middle)
                 if (kept(middle))
                     probes_[index].grid[{slowest, middles[middle]}] = runs[middle];
-        for (auto& [index, runs] : moved)
-            for (size_t middle = 0; middle < middles.size(); ++middle)
-                if (kept(middle))
-                    disables_[index].grid[{slowest, middles[middle]}] = runs[middle];
         result.loads.insert(result.loads.end(), added.begin(), added.end());
         std::sort(result.loads.begin(), result.loads.end());
         result.loads_added += static_cast<int>(added.size());
         sweep_grid(result.slews, slowest, added, "added-loads");
-        sweep_disables(result.slews, slowest, added, "added-loads");
     }
 }
 
@@ -998,18 +950,11 @@ void CellRun::assemble(CellResult& result, const std::vector<std::vector<std::ve
             edges.fall = edge_table(points, edge_of(probe, false));
         return edges;
     };
-    auto delays_of = [&](const Disable& disable) {
-        StateTable delays;
-        for (size_t slew_index = 0; slew_index < result.slews.size(); ++slew_index) {
-            delays.delay.emplace_back();
-            for (double load : result.loads)
-                delays.delay.back().push_back(disable.grid.at({slew_index, load}).delay);
-        }
-        StateEdges edges;
-        const InputStates& states = arcs.pins[disable.pin];
-        (gives_edge(states, disable.state, TimingType::three_state_disable, true) ? edges.rise : edges.fall) =
-            delays;
-        return edges;
+    auto disable_state = [&](const Disable& disable) {
+        DisableState state{disable.when, disable.level, {}};
+        for (const auto& point : disable.points)
+            state.delays.push_back(point.delay);
+        return state;
     };
     auto add_state = [&](size_t pin, size_t index, const std::string& when, Sense sense, const StateEdges& edges) {
         StateResult state;
@@ -1032,26 +977,51 @@ void CellRun::assemble(CellResult& result, const std::vector<std::vector<std::ve
         if (swept(probe))
             add_state(probe.pin, probe.state, probe.when, probe.negative ? Sense::negative : Sense::positive,
                       edges_of(probe));
-    for (const auto& disable : disables_)
-        if (arc_failures_[disable.arc].empty())
-            add_state(disable.pin, disable.state, disable.when, arcs.arcs[disable.arc].sense, delays_of(disable));
+    for (const auto& disable : disables_) {
+        if (!arc_failures_[disable.arc].empty())
+            continue;
+        StateResult state;
+        state.output = arcs.pins[disable.pin].output;
+        state.pin = arcs.pins[disable.pin].input;
+        state.state = disable.state;
+        state.when = disable.when;
+        state.sense = arcs.arcs[disable.arc].sense;
+        (disable.level ? state.cell_fall : state.cell_rise).values = {disable_state(disable).delays};
+        result.states.push_back(state);
+    }
 
     // Combine each output edge of each arc that stands over the states that give it
     for (size_t arc = 0; arc < arcs.arcs.size(); ++arc) {
         if (!arc_failures_[arc].empty())
             continue;
+        ArcResult written;
+        written.plan = arcs.arcs[arc];
+
+        // Take a disable's two edges over slew alone
+        if (written.plan.type == TimingType::three_state_disable) {
+            std::vector<DisableState> states;
+            for (const auto& disable : disables_)
+                if (disable.arc == arc)
+                    states.push_back(disable_state(disable));
+            DisableTables tables;
+            try {
+                tables = disable_tables(states);
+            } catch (const std::runtime_error& error) {
+                throw MeasureError(spec_.name + ": " + error.what() + "; see " + folder_);
+            }
+            written.cell_rise.values = {tables.rise};
+            written.cell_fall.values = {tables.fall};
+            result.arcs.push_back(written);
+            continue;
+        }
+
         std::vector<StateEdges> states;
         for (const auto& probe : probes_)
             if (probe.arc == arc && !probe.dropped)
                 states.push_back(edges_of(probe));
-        for (const auto& disable : disables_)
-            if (disable.arc == arc)
-                states.push_back(delays_of(disable));
         EdgeTables combined = slowest_states(states);
         const CombinedTable& rise = combined.rise;
         const CombinedTable& fall = combined.fall;
-        ArcResult written;
-        written.plan = arcs.arcs[arc];
         written.cell_rise.values = rise.delay;
         written.rise_transition.values = rise.transition;
         written.cell_fall.values = fall.delay;
@@ -1195,8 +1165,10 @@ CellResult CellRun::run()
 
     // Sweep the grid in every state kept, then split load intervals that interpolate badly on the slowest row
     sweep_grid(result.slews, result.slews.size(), result.loads, "grid");
-    sweep_disables(result.slews, result.slews.size(), result.loads, "grid");
     add_midpoint_loads(result);
+
+    // Time each disable over the slews alone, since the held output takes the load out of it
+    sweep_disables(result.slews);
 
     // Run the dropped states at the middle point where added loads moved it, to check the pin's value there
     run_dropped_at_middle(result);

@@ -37,7 +37,7 @@ struct StateResult {
 };
 
 // One timing group as written: at each point the slowest of its states. A
-// disable arc has no transition tables.
+// disable arc has one row over slew alone and no transition tables.
 struct ArcResult {
     ArcPlan plan;
     Table cell_rise;
@@ -134,14 +134,14 @@ private:
         std::vector<SwitchingResult> held;
     };
 
-    // One state of a disable arc and its runs
+    // One state of a disable arc and its runs, one for each slew
     struct Disable {
         std::size_t pin = 0;
         std::size_t state = 0;
         std::size_t arc = 0;
         std::string when;
         bool level = false;
-        std::map<std::pair<std::size_t, double>, DisablePoint> grid;
+        std::vector<DisablePoint> points;
     };
 
     using Points = std::vector<std::pair<double, double>>;
@@ -193,8 +193,7 @@ private:
     std::optional<std::vector<SwitchingResult>> enabling(const Probe& probe, const Points& points,
                                                          const std::vector<double>& windows,
                                                          const std::string& purpose);
-    std::optional<std::vector<DisablePoint>> disabling(const Disable& disable, const Points& points,
-                                                       const std::string& purpose);
+    std::optional<std::vector<DisablePoint>> disabling(const Disable& disable, const std::vector<double>& slews);
     std::optional<std::vector<SwitchingResult>> held(const Probe& probe, const std::vector<double>& slews);
     void output_capacitance(const std::vector<double>& slews);
     std::optional<std::vector<SwitchingResult>> insensitive(std::size_t pin, std::size_t state,
@@ -211,8 +210,7 @@ private:
     void run_dropped_at_middle(const CellResult& result);
     void sweep_grid(const std::vector<double>& slews, std::size_t rows, const std::vector<double>& loads,
                     const std::string& purpose);
-    void sweep_disables(const std::vector<double>& slews, std::size_t rows, const std::vector<double>& loads,
-                        const std::string& purpose);
+    void sweep_disables(const std::vector<double>& slews);
     void add_midpoint_loads(CellResult& result);
     void assemble(CellResult& result, const std::vector<std::vector<std::vector<SwitchingResult>>>& free_runs);
 };

@@ -86,6 +86,14 @@ void add_no_transition(Node& timing, const std::string& kind)
     group.add_complex("values", {Value::string("0")});
 }
 
+bool has_disable(const CellResult& cell)
+{
+    for (const auto& arc : cell.arcs)
+        if (arc.plan.type == TimingType::three_state_disable)
+            return true;
+    return false;
+}
+
 bool is_power(const std::string& type)
 {
     return type == "primary_power" || type == "nwell";
@@ -139,6 +147,13 @@ liberty::Document build_library(const Node& kit_library, const std::string& name
         lut.add_attribute("variable_2", Value::word("total_output_net_capacitance"));
         lut.add_complex("index_1", {Value::string(number_list(cell.slews, time_unit))});
         lut.add_complex("index_2", {Value::string(number_list(cell.loads, load_unit))});
+
+        // Index a disable over slew alone, because its held output takes the load out of it
+        if (has_disable(cell)) {
+            Node& over_slew = library.add_group("lu_table_template", {"disable_" + cell.spec.name});
+            over_slew.add_attribute("variable_1", Value::word("input_net_transition"));
+            over_slew.add_complex("index_1", {Value::string(number_list(cell.slews, time_unit))});
+        }
     }
 
     for (const auto& cell : cells) {
@@ -185,7 +200,6 @@ liberty::Document build_library(const Node& kit_library, const std::string& name
         if (!ground.empty())
             output.add_string("related_ground_pin", ground);
 
-        std::string template_name = "delay_" + spec.name;
         for (const auto& arc : cell.arcs) {
             Node& timing = output.add_group("timing");
             timing.add_string("related_pin", arc.plan.input);
@@ -194,6 +208,7 @@ liberty::Document build_library(const Node& kit_library, const std::string& name
             if (!arc.plan.when.empty())
                 timing.add_string("when", arc.plan.when);
             bool disable = arc.plan.type == TimingType::three_state_disable;
+            std::string template_name = (disable ? "disable_" : "delay_") + spec.name;
             add_table(timing, "cell_rise", template_name, arc.cell_rise, time_unit);
             if (disable)
                 add_no_transition(timing, "rise_transition");

@@ -10,24 +10,20 @@
 
 namespace chalk::characterise {
 
-// Pull resistor on a disabled output, to the rail opposite its driven level.
-// The pull-up of ebufn_2 is about 4.5 kohm at tt, so 200 kohm leaves the
-// driven output 2.2 % (hd) to 2.5 % (hdll) off its rail, under half of
-// rail_fraction; a smaller resistor fails that check, and a larger one makes
-// the disable longer still.
-constexpr double pull_resistance = 200e3;
+// A source holds a disabling output this fraction of the swing off the rail
+// it is driven to, so that the driver delivers a current into it. The load
+// plays no part while the output is held.
+constexpr double hold_fraction = 0.1;
 
-// The driven output must lie within this fraction of the swing of its rail
-// at the start of the disabling edge
-constexpr double rail_fraction = 0.05;
+// The disable ends when the current into the held output has fallen to this
+// fraction of its value before the edge, and stays there to the window's end
+constexpr double current_fraction = 0.1;
 
-// The disable ends when the output has moved this fraction of the swing away
-// from its driven rail
-constexpr double disable_fraction = 0.1;
-
-// Capacitance allowed for the output pin itself when sizing the disable
-// window, several times the kits' 2.754 fF on hd ebufn_2 Z
-constexpr double output_allowance = 10e-15;
+// Time the driver gets to turn off after the disabling ramp ends, and the
+// longest time step of a disable transient. The current falls within tens of
+// picoseconds of the input threshold, so the step is kept short at every slew.
+constexpr double disable_margin = 1e-9;
+constexpr double disable_step_limit = 2e-12;
 
 // Times of the enable sweep: the release switch closes this long after the
 // disabling ramp ends, so that the driver is off, and holds the output at
@@ -40,36 +36,50 @@ constexpr double output_allowance = 10e-15;
 constexpr double off_time = 0.1e-9;
 constexpr double hold_time = 1.5e-9;
 
-// Stop time of a disable transient after its ramp starts. Once the driver is
-// off, the pull moves the output disable_fraction of the swing in
-// R (C_load + C_out) ln(1 / (1 - disable_fraction)), with C_out taken as
-// output_allowance. The window is the ramp, 0.2 ns for the driver to turn
-// off, and twice that time.
-double disable_window(double ramp, double load);
+// Stop time of a disable transient after its ramp starts
+double disable_window(double ramp);
 
 // Fields of a disable record, and of an enable record
 extern const std::vector<std::string> disable_names;
 extern const std::vector<std::string> enable_names;
 
-// One disable point: delay from the input's threshold crossing to the move
-// off the rail, and the output's level at the edge's start, in seconds and volts
+// One disable point: delay from the input's threshold crossing until the
+// current into the held output has fallen to current_fraction of its value
+// before the edge, in seconds, and that value in amperes. The delay is negative
+// where the driver is off before the input reaches its threshold.
 struct DisablePoint {
     double slew = 0;
-    double load = 0;
     double delay = 0;
-    double level = 0;
+    double current = 0;
     std::string block;
     int point = 0;
 };
 
-// Read the disable records of one state, one for each of POINTS (slew, load).
-// DRIVEN_HIGH is the output's level while enabled. An output further than
-// rail_fraction of the swing from that rail at the edge's start, or a
-// crossing out of order or outside the window, is an error that names the
-// value and the point.
-std::vector<DisablePoint> read_disable(const std::vector<Record>& records,
-                                       const std::vector<std::pair<double, double>>& points,
-                                       const std::string& label, bool driven_high, double vdd);
+// Read the disable records of one state, one for each of SLEWS. DRIVEN_HIGH is
+// the output's level while enabled, so the driver sources current into the
+// held output when it is high and sinks it when low. A current of the wrong
+// sign before the edge, a crossing outside its ramp or window, or a current
+// still above current_fraction at the window's end is an error that names the
+// point.
+std::vector<DisablePoint> read_disable(const std::vector<Record>& records, const std::vector<double>& slews,
+                                       const std::string& label, bool driven_high);
+
+// Delays of one disable state over slew, and the level its output was driven to
+struct DisableState {
+    std::string when;
+    bool driven_high = false;
+    std::vector<double> delays;
+};
+
+// Tables of a disable arc over slew. cell_rise is 0 to Z, from the states
+// driven low, and cell_fall 1 to Z, from those driven high; at each slew the
+// latest of the states is taken. An edge that no state gives, or delay lists
+// of different lengths, is an error.
+struct DisableTables {
+    std::vector<double> rise;
+    std::vector<double> fall;
+};
+DisableTables disable_tables(const std::vector<DisableState>& states);
 
 // Delay and transition of the enabling edge of one enable record, in seconds.
 // The output must start within the settling fraction of the far rail, cross
