@@ -444,8 +444,20 @@ public:
         return names;
     }
 
-    std::vector<double> slews(const std::string& name) const { return axis(name, "index_1"); }
-    std::vector<double> loads(const std::string& name) const { return axis(name, "index_2"); }
+    std::vector<double> slews(const std::string& name) const { return axis("delay_" + name, "index_1"); }
+    std::vector<double> loads(const std::string& name) const { return axis("delay_" + name, "index_2"); }
+
+    // Slews of a cell's disable template, the one axis of its disable tables
+    std::vector<double> disable_slews(const std::string& name) const
+    {
+        std::string template_name = "disable_" + name;
+        const auto& lut = document_.library().group("lu_table_template", template_name);
+        if (!lut.find_attribute("variable_1") || lut.text("variable_1") != "input_net_transition" ||
+            lut.find_attribute("variable_2") || lut.find_attribute("index_2"))
+            throw std::runtime_error(path_ + ": template " + template_name +
+                                     " is not over input_net_transition alone");
+        return axis(template_name, "index_1");
+    }
 
     std::vector<std::string> pins(const std::string& name, const std::string& direction) const
     {
@@ -497,6 +509,28 @@ public:
         return rows;
     }
 
+    // Table of a disable arc, one value a slew of the cell's disable template
+    std::vector<double> disable_table(const std::string& cell_name, const liberty::Node& timing,
+                                      const std::string& kind) const
+    {
+        auto groups = timing.groups(kind);
+        if (groups.size() != 1)
+            throw std::runtime_error(describe(timing) + " holds " + std::to_string(groups.size()) + " " + kind);
+        const liberty::Node& group = *groups.front();
+        if (group.first_name() != "disable_" + cell_name)
+            throw std::runtime_error(describe(group) + " names template '" + group.first_name() + "', not disable_" +
+                                     cell_name);
+        const liberty::Node* values = group.find_attribute("values");
+        if (!values || values->values.size() != 1)
+            throw std::runtime_error(describe(group) + " does not hold one row of values");
+        auto row = numbers(*values);
+        size_t count = disable_slews(cell_name).size();
+        if (row.size() != count)
+            throw std::runtime_error(describe(group) + " holds " + std::to_string(row.size()) + " values for " +
+                                     std::to_string(count) + " slews");
+        return row;
+    }
+
     // Entry of the first arc's table of an inverter
     double entry(const std::string& cell_name, const std::string& kind, size_t slew, size_t load) const
     {
@@ -512,15 +546,15 @@ private:
         return *list;
     }
 
-    std::vector<double> axis(const std::string& name, const std::string& index) const
+    std::vector<double> axis(const std::string& template_name, const std::string& index) const
     {
-        const auto& lut = document_.library().group("lu_table_template", "delay_" + name);
+        const auto& lut = document_.library().group("lu_table_template", template_name);
         const liberty::Node* attribute = lut.find_attribute(index);
         if (!attribute)
-            throw std::runtime_error(path_ + ": template delay_" + name + " has no " + index);
+            throw std::runtime_error(path_ + ": template " + template_name + " has no " + index);
         auto values = numbers(*attribute);
         if (values.size() < 2)
-            throw std::runtime_error(path_ + ": template delay_" + name + " has a short " + index);
+            throw std::runtime_error(path_ + ": template " + template_name + " has a short " + index);
         return values;
     }
 
@@ -994,7 +1028,7 @@ double settle_window(const Kit& kit, const Library& library, const std::string& 
     double transition = 0;
     for (const auto& pin : library.pins(cell, "input")) {
         for (const auto* timing : library.timings(cell, pin)) {
-            // Skip a disable, whose transitions are scalar zeros
+            // Skip a disable, whose tables are over slew alone and whose transitions are scalar zeros
             if (timing_type(*timing) == "three_state_disable")
                 continue;
             for (const std::string kind : {"rise_transition", "fall_transition"})
@@ -1019,12 +1053,12 @@ size_t middle(size_t count)
     return count / 2;
 }
 
-// Disable as the project defines it: the output, pulled to the opposite rail, must sit within
-// driven_bound of the swing of its rail before the edge and ends the disable when it has moved
-// disable_move of the swing away from it
-constexpr double disable_pull = 200e3;
-constexpr double disable_move = 0.1;
-constexpr double driven_bound = 0.05;
+// Disable as the project defines it: a source holds the output this fraction of the swing off
+// the rail it is driven to, and the disable ends when the driver's current into it has fallen
+// to off_fraction of its value before the edge. The driver gets disable_tail after the ramp.
+constexpr double hold_offset = 0.1;
+constexpr double off_fraction = 0.1;
+constexpr double disable_tail = 1e-9;
 
 // Bounds of the disable against a second simulation, in ns, and of the output capacitance
 // against an RC charge
@@ -1061,33 +1095,147 @@ double rail_offset(double level, bool high, double vdd)
     return std::fabs(level - (high ? vdd : 0)) / vdd;
 }
 
-// Grid point at which two tables of one grid are judged
-struct GridPoint {
-    size_t slew = 0;
-    size_t load = 0;
-    bool moved = false;
+// Waveforms that ngspice wrote with wrdata on one time scale, a column a vector
+struct Trace {
+    std::vector<double> time;
+    std::map<std::string, std::vector<double>> columns;
+
+    const std::vector<double>& column(const std::string& name) const
+    {
+        auto found = columns.find(name);
+        if (found == columns.end())
+            throw std::runtime_error("the waveform has no column " + name);
+        return found->second;
+    }
 };
 
-// The middle point, or the first point in row order where the tables lie apart when they do
-// not at the middle; tables that lie apart nowhere cannot show a swap, which is an error
-GridPoint apart_point(const std::vector<std::vector<double>>& first, const std::vector<std::vector<double>>& second,
-                      double fraction, double floor)
+// Read a wrdata file whose header names time and then NAMES in order. A missing header or
+// column, a field that is not a number, time that does not advance or fewer than two rows fail.
+Trace read_trace(const std::string& text, const std::vector<std::string>& names, const std::string& where)
 {
-    if (first.empty() || first.size() != second.size())
-        throw std::invalid_argument("the tables have different shapes");
-    for (size_t row = 0; row < first.size(); ++row)
-        if (first[row].empty() || first[row].size() != second[row].size() || first[row].size() != first[0].size())
-            throw std::invalid_argument("the tables have different shapes");
+    std::istringstream lines(text);
+    std::string line;
+    if (!std::getline(lines, line))
+        throw std::runtime_error(where + " is empty");
 
-    GridPoint point{middle(first.size()), middle(first[0].size()), false};
-    if (apart(first[point.slew][point.load], second[point.slew][point.load], fraction, floor))
-        return point;
-    for (size_t row = 0; row < first.size(); ++row)
-        for (size_t column = 0; column < first[row].size(); ++column)
-            if (apart(first[row][column], second[row][column], fraction, floor))
-                return {row, column, true};
-    throw std::runtime_error("the two tables lie within the bound of each other at every point, so a swap cannot "
-                             "be told apart");
+    // Check the header against the names asked for
+    std::istringstream header(line);
+    std::vector<std::string> heads;
+    for (std::string word; header >> word;)
+        heads.push_back(word);
+    std::vector<std::string> wanted = {"time"};
+    wanted.insert(wanted.end(), names.begin(), names.end());
+    if (heads != wanted)
+        throw std::runtime_error(where + " has the header '" + line + "', not the vectors asked for");
+
+    // Read the rows, time first
+    Trace trace;
+    for (const auto& name : names)
+        trace.columns[name];
+    while (std::getline(lines, line)) {
+        std::istringstream row(line);
+        std::vector<std::string> fields;
+        for (std::string field; row >> field;)
+            fields.push_back(field);
+        if (fields.empty())
+            continue;
+        if (fields.size() != wanted.size())
+            throw std::runtime_error(where + ": garbled row '" + line + "'");
+        double time = number(fields[0], where);
+        if (!trace.time.empty() && !(time > trace.time.back()))
+            throw std::runtime_error(where + ": time " + fields[0] + " does not advance");
+        trace.time.push_back(time);
+        for (size_t index = 0; index < names.size(); ++index)
+            trace.columns[names[index]].push_back(number(fields[index + 1], where));
+    }
+    if (trace.time.size() < 2)
+        throw std::runtime_error(where + " holds " + std::to_string(trace.time.size()) + " rows");
+    return trace;
+}
+
+// Value of a waveform at a time, linear between samples
+double sample(const std::vector<double>& time, const std::vector<double>& values, double at)
+{
+    if (time.size() < 2 || values.size() != time.size() || !(at >= time.front() && at <= time.back()))
+        throw std::invalid_argument("time " + show(at) + " s lies outside the waveform");
+    size_t next = std::upper_bound(time.begin(), time.end(), at) - time.begin();
+    if (next == time.size())
+        return values.back();
+    size_t last = next - 1;
+    return values[last] + (values[next] - values[last]) * (at - time[last]) / (time[next] - time[last]);
+}
+
+// First time a waveform rises through a level, linear between samples
+double first_rise(const std::vector<double>& time, const std::vector<double>& values, double level)
+{
+    if (values.size() != time.size())
+        throw std::invalid_argument("the waveform's columns differ in length");
+    for (size_t next = 1; next < time.size(); ++next)
+        if (values[next - 1] < level && values[next] >= level)
+            return time[next - 1] +
+                   (level - values[next - 1]) / (values[next] - values[next - 1]) * (time[next] - time[next - 1]);
+    throw std::runtime_error("the waveform never rises through " + show(level));
+}
+
+// Turn-off of a driver into a held output: its current at the start of the edge, the last time
+// after the start that the current falls through FRACTION of that value, and the fraction left
+// at the end. The current before the edge must be positive for a driver held below the high
+// rail (it sources) and negative for one held above the low rail (it sinks).
+struct TurnOff {
+    double before = 0;
+    double off = 0;
+    double left = 0;
+};
+
+TurnOff turn_off(const std::vector<double>& time, const std::vector<double>& current, double start, bool driven_high,
+                 double fraction)
+{
+    TurnOff result;
+    result.before = sample(time, current, start);
+    if (driven_high ? !(result.before > 0) : !(result.before < 0))
+        throw std::runtime_error("the driver delivered " + show(result.before * 1e6) +
+                                 " uA into the held output before the edge, where a driver held " +
+                                 (driven_high ? "high sources" : "low sinks") + " current");
+
+    // Take the last fall through the fraction, in the ratio to the current before the edge
+    bool found = false;
+    for (size_t next = 1; next < time.size(); ++next) {
+        double early = current[next - 1] / result.before;
+        double late = current[next] / result.before;
+        if (!(early > fraction && late <= fraction))
+            continue;
+        double crossing = time[next - 1] + (early - fraction) / (early - late) * (time[next] - time[next - 1]);
+        if (crossing < start)
+            continue;
+        result.off = crossing;
+        found = true;
+    }
+    if (!found)
+        throw std::runtime_error("the current never fell through " + show(fraction * 100) + " % of its " +
+                                 show(result.before * 1e6) + " uA before the edge");
+
+    // Check that the current stayed down to the end
+    result.left = current.back() / result.before;
+    if (!(std::fabs(result.left) <= fraction))
+        throw std::runtime_error("the current was " + show(result.left * 100) + " % of its value before the edge " +
+                                 "at the end of the window, more than " + show(fraction * 100) + " %");
+    return result;
+}
+
+// Run a deck of the evidence's own that writes a waveform file, and read the file
+Trace simulate_trace(const Kit& kit, const OwnDeck& deck, const std::string& file,
+                     const std::vector<std::string>& names)
+{
+    test::ScratchFolder scratch;
+    std::string folder = scratch.file("own");
+    fs::create_directories(folder);
+    deck.write(kit, folder);
+    run_decks({folder}, {deck.name});
+    read_measures(folder + "/direct.log", deck.name);
+    std::string path = folder + "/" + file;
+    if (!fs::exists(path))
+        throw std::runtime_error("ngspice wrote no " + file + " for " + deck.name + log_tail(folder + "/direct.log"));
+    return read_trace(test::read_text(path), names, deck.name + " " + file);
 }
 
 // Values of a three-state output worked from its disabled cases: each edge takes the state with
@@ -1239,42 +1387,129 @@ TEST(ThreeStateChecks, MissingValueFails)
     EXPECT_ANY_THROW(rail_offset(1.8, true, 0));
 }
 
-TEST(ThreeStateChecks, DrivenLevelJustPastTheBoundFails)
+TEST(ThreeStateChecks, LevelJustOffItsRail)
 {
-    EXPECT_LE(rail_offset(1.8 - 0.0499 * 1.8, true, 1.8), driven_bound);
-    EXPECT_GT(rail_offset(1.8 - 0.0501 * 1.8, true, 1.8), driven_bound);
-    EXPECT_LE(rail_offset(0.0499 * 1.8, false, 1.8), driven_bound);
-    EXPECT_GT(rail_offset(0.0501 * 1.8, false, 1.8), driven_bound);
-    EXPECT_GT(rail_offset(1.8, false, 1.8), driven_bound);
+    EXPECT_LE(rail_offset(1.8 - 0.0099 * 1.8, true, 1.8), 0.01);
+    EXPECT_GT(rail_offset(1.8 - 0.0101 * 1.8, true, 1.8), 0.01);
+    EXPECT_LE(rail_offset(0.0099 * 1.8, false, 1.8), 0.01);
+    EXPECT_GT(rail_offset(0.0101 * 1.8, false, 1.8), 0.01);
+    EXPECT_GT(rail_offset(1.8, false, 1.8), 0.01);
 }
 
 TEST(ThreeStateChecks, SwappedEdgesShowInEitherOrder)
 {
-    EXPECT_TRUE(apart(0.53, 0.35, disable_fraction, disable_floor));
-    EXPECT_TRUE(apart(0.35, 0.53, disable_fraction, disable_floor));
+    EXPECT_TRUE(apart(0.101, 0.018, disable_fraction, disable_floor));
+    EXPECT_TRUE(apart(0.018, 0.101, disable_fraction, disable_floor));
+    EXPECT_TRUE(apart(0.018, -0.011, disable_fraction, disable_floor));
+    EXPECT_TRUE(apart(-0.011, 0.018, disable_fraction, disable_floor));
+
+    // Refuse edges within the floor or within 3 % of each other, in either order
     EXPECT_FALSE(apart(0.100, 0.102, disable_fraction, disable_floor));
     EXPECT_FALSE(apart(0.102, 0.100, disable_fraction, disable_floor));
+    EXPECT_FALSE(apart(0.500, 0.514, disable_fraction, disable_floor));
+    EXPECT_FALSE(apart(0.514, 0.500, disable_fraction, disable_floor));
+}
 
-    // Take the middle point where the tables lie apart there, and say when another is taken
-    std::vector<std::vector<double>> rise = {{0.10, 0.20, 0.30}, {0.10, 0.50, 0.30}, {0.10, 0.20, 0.30}};
-    std::vector<std::vector<double>> fall = {{0.10, 0.20, 0.30}, {0.10, 0.30, 0.30}, {0.10, 0.20, 0.90}};
-    for (const auto& [first, second] : {std::make_pair(rise, fall), std::make_pair(fall, rise)}) {
-        GridPoint point = apart_point(first, second, disable_fraction, disable_floor);
-        EXPECT_EQ(point.slew, 1u);
-        EXPECT_EQ(point.load, 1u);
-        EXPECT_FALSE(point.moved);
+// Current of a driver that sources 40 uA until 20 ps, falls to the given fraction by 120 ps and
+// holds it to 200 ps, in steps of 10 ps
+std::vector<double> falling_current(double end_fraction)
+{
+    std::vector<double> current;
+    for (int step = 0; step <= 20; ++step) {
+        double ratio = step <= 2 ? 1 : step >= 12 ? end_fraction : 1 + (end_fraction - 1) * (step - 2) / 10;
+        current.push_back(40e-6 * ratio);
     }
-    fall[1][1] = 0.505;
-    for (const auto& [first, second] : {std::make_pair(rise, fall), std::make_pair(fall, rise)}) {
-        GridPoint point = apart_point(first, second, disable_fraction, disable_floor);
-        EXPECT_EQ(point.slew, 2u);
-        EXPECT_EQ(point.load, 2u);
-        EXPECT_TRUE(point.moved);
-    }
-    fall[2][2] = 0.30;
-    EXPECT_ANY_THROW(apart_point(rise, fall, disable_fraction, disable_floor));
-    EXPECT_ANY_THROW(apart_point(rise, {{0.1}}, disable_fraction, disable_floor));
-    EXPECT_ANY_THROW(apart_point({}, {}, disable_fraction, disable_floor));
+    return current;
+}
+
+std::vector<double> ten_picoseconds()
+{
+    std::vector<double> time;
+    for (int step = 0; step <= 20; ++step)
+        time.push_back(step * 10e-12);
+    return time;
+}
+
+TEST(ThreeStateChecks, CurrentJustPastTheEndBoundFails)
+{
+    auto time = ten_picoseconds();
+    TurnOff inside = turn_off(time, falling_current(0.099), 20e-12, true, off_fraction);
+    EXPECT_DOUBLE_EQ(inside.before, 40e-6);
+    EXPECT_NEAR(inside.left, 0.099, 1e-12);
+
+    // Check the interpolated crossing: the ratio falls from 1 at 20 ps to 0.099 at 120 ps
+    EXPECT_NEAR(inside.off, 20e-12 + (1 - off_fraction) / (1 - 0.099) * 100e-12, 1e-18);
+    EXPECT_ANY_THROW(turn_off(time, falling_current(0.101), 20e-12, true, off_fraction));
+
+    // Judge the end in magnitude, so that a current that reverses past the bound fails
+    auto reversed = falling_current(-0.099);
+    EXPECT_NO_THROW(turn_off(time, reversed, 20e-12, true, off_fraction));
+    reversed.back() = -0.101 * 40e-6;
+    EXPECT_ANY_THROW(turn_off(time, reversed, 20e-12, true, off_fraction));
+}
+
+TEST(ThreeStateChecks, LastFallOfTheCurrentIsTaken)
+{
+    auto time = ten_picoseconds();
+    auto current = falling_current(0.05);
+
+    // Dip under the fraction at 60 ps, come back to half the current at 70 ps and fall again by 100 ps
+    current[6] = 0.05 * 40e-6;
+    current[7] = 0.5 * 40e-6;
+    current[8] = 0.5 * 40e-6;
+    current[9] = 0.2 * 40e-6;
+    current[10] = 0.0;
+    current[11] = 0.05 * 40e-6;
+    TurnOff result = turn_off(time, current, 20e-12, true, off_fraction);
+    EXPECT_NEAR(result.off, 90e-12 + (0.2 - off_fraction) / 0.2 * 10e-12, 1e-18);
+    EXPECT_GT(result.off, 60e-12);
+}
+
+TEST(ThreeStateChecks, SinkingDriverNeedsTheOtherSign)
+{
+    auto time = ten_picoseconds();
+    auto current = falling_current(0.05);
+    for (double& value : current)
+        value = -value;
+    TurnOff sinking = turn_off(time, current, 20e-12, false, off_fraction);
+    TurnOff sourcing = turn_off(time, falling_current(0.05), 20e-12, true, off_fraction);
+    EXPECT_DOUBLE_EQ(sinking.before, -40e-6);
+    EXPECT_NEAR(sinking.off, sourcing.off, 1e-18);
+    EXPECT_NEAR(sinking.left, 0.05, 1e-12);
+
+    // Refuse a current of the wrong sign, or none, before the edge
+    EXPECT_ANY_THROW(turn_off(time, current, 20e-12, true, off_fraction));
+    EXPECT_ANY_THROW(turn_off(time, falling_current(0.05), 20e-12, false, off_fraction));
+    EXPECT_ANY_THROW(turn_off(time, std::vector<double>(time.size(), 0.0), 20e-12, true, off_fraction));
+    EXPECT_ANY_THROW(turn_off(time, falling_current(0.05), 300e-12, true, off_fraction));
+}
+
+TEST(ThreeStateChecks, InputCrossingIsInterpolated)
+{
+    std::vector<double> time = {0, 10e-12, 20e-12, 30e-12};
+    EXPECT_NEAR(first_rise(time, {0, 0, 1.8, 1.8}, 0.9), 15e-12, 1e-18);
+    EXPECT_ANY_THROW(first_rise(time, {0, 0, 0.8, 0.8}, 0.9));
+    EXPECT_ANY_THROW(first_rise(time, {0, 0, 1.8}, 0.9));
+}
+
+TEST(ThreeStateChecks, GarbledWaveformFails)
+{
+    std::vector<std::string> names = {"v(te_low)", "i(vhold_low)"};
+    std::string header = " time                v(te_low)           i(vhold_low)\n";
+    std::string rows = " 0.0e+00  0.0e+00 -1.2e-04\n 1.0e-12  0.0e+00 -1.2e-04\n";
+    Trace trace = read_trace(header + rows, names, "good");
+    EXPECT_EQ(trace.time.size(), 2u);
+    EXPECT_DOUBLE_EQ(trace.column("i(vhold_low)")[1], -1.2e-4);
+    EXPECT_ANY_THROW(trace.column("i(vhold_high)"));
+
+    // Refuse a missing file, header or column, a short or garbled row and time that stands still
+    EXPECT_ANY_THROW(read_trace("", names, "empty"));
+    EXPECT_ANY_THROW(read_trace(rows, names, "no header"));
+    EXPECT_ANY_THROW(read_trace(" time v(te_low)\n 0 0\n 1e-12 0\n", names, "one column"));
+    EXPECT_ANY_THROW(read_trace(header + " 0.0e+00  0.0e+00 -1.2e-04\n", names, "one row"));
+    EXPECT_ANY_THROW(read_trace(header + rows + " 2.0e-12  0.0e+00\n", names, "short row"));
+    EXPECT_ANY_THROW(read_trace(header + rows + " 2.0e-12  0.0e+00 nan\n", names, "not a number"));
+    EXPECT_ANY_THROW(read_trace(header + rows + " 1.0e-12  0.0e+00 -1.2e-04\n", names, "time stands"));
 }
 
 TEST(ThreeStateChecks, LargerStateInEitherOrder)
@@ -2769,11 +3004,17 @@ TEST_P(Evidence, DisableAgainstSecondSimulation)
         const std::string& cell = pin.cell;
         const std::string& input = pin.states.input;
         const liberty::Node& timing = disable_timing(library, cell, input);
-        auto slews = library.slews(cell);
-        auto loads = library.loads(cell);
+        auto slews = library.disable_slews(cell);
+        size_t point = middle(slews.size());
+        double slew = slews[point];
+
+        // Check that the transitions are scalar zeros
+        for (const std::string kind : {"rise_transition", "fall_transition"})
+            EXPECT_EQ(Library::table(timing, kind), std::vector<std::vector<double>>{{0.0}})
+                << cell << " " << input << " disable " << kind;
 
         // Take Liberty's convention: cell_rise is 0 to Z, from an output driven low, and cell_fall 1 to Z
-        std::map<std::string, std::vector<std::vector<double>>> tables;
+        std::map<std::string, double> written;
         std::map<std::string, const characterise::SideState*> states;
         for (const auto& state : pin.states.sensitizing) {
             std::string kind = driven_level(pin, state) ? "cell_fall" : "cell_rise";
@@ -2781,39 +3022,34 @@ TEST_P(Evidence, DisableAgainstSecondSimulation)
                 throw std::runtime_error(cell + " " + input + " has two states that give the disable's " + kind +
                                          ", and this check runs one");
             states[kind] = &state;
-            tables[kind] = Library::table(timing, kind);
+            written[kind] = library.disable_table(cell, timing, kind).at(point);
         }
         if (states.size() != 2)
             throw std::runtime_error(cell + " " + input + " lacks a state for the disable's cell_rise or cell_fall");
 
-        // Judge the middle point, or the first point where the two edges lie apart
-        GridPoint point = apart_point(tables["cell_rise"], tables["cell_fall"], disable_fraction, disable_floor);
-        double slew = slews.at(point.slew);
-        double load = loads.at(point.load);
-        test::progress(cell + " " + input + " disable at slew index " + std::to_string(point.slew) + " (" + show(slew) +
-                       " ns) and load index " + std::to_string(point.load) + " (" + show(load) + " pF)" +
-                       (point.moved ? ", not the middle point, where the two edges lie within the bound"
-                                    : ", the middle point"));
-        test::progress("written cell_rise " + show(tables["cell_rise"][point.slew][point.load]) + " ns, cell_fall " +
-                       show(tables["cell_fall"][point.slew][point.load]) + " ns, apart by " +
-                       show(std::fabs(tables["cell_rise"][point.slew][point.load] -
-                                      tables["cell_fall"][point.slew][point.load])) +
-                       " ns against a bound of " + percent(disable_fraction) + " or " + show(disable_floor) + " ns");
+        // Judge the middle slew, where the written edges must lie apart
+        bool written_apart = apart(written["cell_rise"], written["cell_fall"], disable_fraction, disable_floor);
+        test::progress(cell + " " + input + " disable at slew index " + std::to_string(point) + " (" + show(slew) +
+                       " ns): written cell_rise " + show(written["cell_rise"]) + " ns, cell_fall " +
+                       show(written["cell_fall"]) + " ns, apart by " +
+                       show(std::fabs(written["cell_rise"] - written["cell_fall"])) + " ns against a bound of " +
+                       percent(disable_fraction) + " or " + show(disable_floor) + " ns, " +
+                       (written_apart ? "apart" : "not apart"));
+        EXPECT_TRUE(written_apart) << cell << " " << input << ": the written disable edges at " << slew
+                                   << " ns lie within the bound of each other, so a swap cannot show";
 
-        // Ramp the enable pin once, straight, with the output pulled toward the far rail and loaded
+        // Hold each output with a source off its driven rail and ramp the enable pin once, straight
         Bench bench = make_bench(kit, library, cell);
-
-        // Size the stop on the load and 20 fF for the pin itself, several times the kits' Z
         double start = direct_lead;
         double ramp = kit.ramp(slew, true);
-        double move = disable_pull * (load * 1e-12 + 20e-15) * std::log(1 / (1 - disable_move));
         OwnDeck deck;
-        deck.name = cell + " " + input + " disable at " + show(slew) + " ns, " + show(load) + " pF";
+        deck.name = cell + " " + input + " disable at " + show(slew) + " ns";
         deck.benches = {bench};
         deck.step = std::min(ramp / 50, 1e-12);
-        deck.stop = start + ramp + 0.5e-9 + 3 * move;
+        deck.stop = start + ramp + disable_tail;
         auto level = [&](double fraction) { return characterise::spice_number(fraction * kit.vdd); };
         auto time = [](double value) { return characterise::spice_number(value); };
+        std::vector<std::string> vectors;
         for (const auto& [kind, state] : states) {
             bool high = driven_level(pin, *state);
             std::string name = kind == "cell_rise" ? "low" : "high";
@@ -2823,50 +3059,59 @@ TEST_P(Evidence, DisableAgainstSecondSimulation)
             deck.instances += "Vte_" + name + " te_" + name + " 0 pwl(0 0 " + time(start) + " 0 " +
                               time(start + ramp) + " " + level(1) + ")\n";
             deck.instances += "X_" + name + " " + port_nets(bench, nets) + cell + "\n";
-            deck.instances += "Cl_" + name + " z_" + name + " 0 " + characterise::spice_number(load * 1e-12) + "\n";
-            deck.instances += "Rpull_" + name + " z_" + name + " pull_" + name + " " +
-                              characterise::spice_number(disable_pull) + "\n";
-            deck.instances += "Vpull_" + name + " pull_" + name + " 0 " + level(high ? 0 : 1) + "\n";
-            deck.measures += ".meas tran level_" + name + " find v(z_" + name + ") at=" + time(start) + "\n";
-            deck.measures += ".meas tran in_" + name + " when v(te_" + name + ")=" + level(kit.input_rise) +
-                             " rise=1\n";
-            deck.measures += ".meas tran moved_" + name + " when v(z_" + name + ")=" +
-                             level(high ? 1 - disable_move : disable_move) + (high ? " fall=1" : " rise=1") +
-                             " td=" + time(start) + "\n";
+            deck.instances += "Vhold_" + name + " z_" + name + " 0 " + level(high ? 1 - hold_offset : hold_offset) +
+                              "\n";
+            vectors.push_back("v(te_" + name + ")");
+            vectors.push_back("i(vhold_" + name + ")");
         }
-        auto values = simulate(kit, deck);
-        auto need = DirectRun::need;
 
-        // Check the driven level, then the delay against the written table
+        // Write every time point of the run, since the crossings are found here and not by meas
+        std::string columns;
+        for (const auto& vector : vectors)
+            columns += " " + vector;
+        deck.measures = ".control\nrun\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\nwrdata disable.txt" +
+                        columns + "\n.endc\n";
+        Trace trace = simulate_trace(kit, deck, "disable.txt", vectors);
+
+        // Time each edge from the input's threshold to the driver's turn-off
         std::map<std::string, double> measured;
         for (const auto& [kind, state] : states) {
             bool high = driven_level(pin, *state);
             std::string name = kind == "cell_rise" ? "low" : "high";
-            double driven = need(values, "level_" + name);
-            double offset = rail_offset(driven, high, kit.vdd);
-            double delay = (need(values, "moved_" + name) - need(values, "in_" + name)) * 1e9;
-            double written = tables[kind][point.slew][point.load];
-            double allowed = allowed_error(written, disable_fraction, disable_floor);
-            bool passed = within(delay, written, disable_fraction, disable_floor);
+            std::string what = cell + " " + input + " " + kind;
+            double input_at = 0;
+            TurnOff off;
+            try {
+                input_at = first_rise(trace.time, trace.column("v(te_" + name + ")"), kit.input_rise * kit.vdd);
+                off = turn_off(trace.time, trace.column("i(vhold_" + name + ")"), start, high, off_fraction);
+            } catch (const std::exception& error) {
+                throw std::runtime_error(what + ": " + error.what());
+            }
+            if (!(input_at > start && input_at < start + ramp))
+                throw std::runtime_error(what + ": the input crossed its threshold at " + show(input_at) +
+                                         " s, outside its ramp");
+            double delay = (off.off - input_at) * 1e9;
+            double allowed = allowed_error(written[kind], disable_fraction, disable_floor);
+            bool passed = within(delay, written[kind], disable_fraction, disable_floor);
             measured[kind] = delay;
             PinState shown_state{cell, input, characterise::when_text(state->sides, pin.states.sides)};
-            test::progress(kind + " (" + (high ? "1 to Z" : "0 to Z") + ", " + describe(shown_state) +
-                           "): driven at " + show(driven) + " V, " + percent(offset) +
-                           " of the swing off its rail (bound " + percent(driven_bound) + "); second simulation " +
-                           show(delay) + " ns, table " + show(written) +
-                           " ns, error " + show(delay - written) + " ns of " + show(allowed) + " ns allowed, " +
+            test::progress(kind + " (" + (high ? "1 to Z" : "0 to Z") + ", " + describe(shown_state) + "): held at " +
+                           level(high ? 1 - hold_offset : hold_offset) + " V, " + show(off.before * 1e6) +
+                           " uA before the edge and " + show(off.left * 100) + " % of it at the end; " +
+                           "second simulation " + show(delay) + " ns, table " + show(written[kind]) + " ns, error " +
+                           show(delay - written[kind]) + " ns of " + show(allowed) + " ns allowed, " +
                            (passed ? "pass" : "miss"));
-            EXPECT_LE(offset, driven_bound) << cell << " " << input << " " << kind << ": driven at " << driven << " V";
-            EXPECT_TRUE(passed) << cell << " " << input << " " << kind << ": second simulation " << delay
-                                << " ns, table " << written << " ns";
+            EXPECT_TRUE(passed) << what << ": second simulation " << delay << " ns, table " << written[kind] << " ns";
         }
 
         // Keep the two edges apart in the second simulation too, so that a swap shows
+        bool measured_apart = apart(measured["cell_rise"], measured["cell_fall"], disable_fraction, disable_floor);
         test::progress("second simulation: cell_rise " + show(measured["cell_rise"]) + " ns, cell_fall " +
                        show(measured["cell_fall"]) + " ns, apart by " +
-                       show(std::fabs(measured["cell_rise"] - measured["cell_fall"])) + " ns");
-        EXPECT_TRUE(apart(measured["cell_rise"], measured["cell_fall"], disable_fraction, disable_floor))
-            << cell << " " << input << ": the two disable edges lie within the bound of each other";
+                       show(std::fabs(measured["cell_rise"] - measured["cell_fall"])) + " ns, " +
+                       (measured_apart ? "apart" : "not apart"));
+        EXPECT_TRUE(measured_apart) << cell << " " << input
+                                    << ": the simulated disable edges lie within the bound of each other";
     }
 }
 
