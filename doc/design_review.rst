@@ -1,14 +1,14 @@
 Design review
 =============
 
-The plan had two reviews before work began. The first review's nine
-findings changed the plan itself; the second review's three cases came later
-and were worked as part of the first cells. Each row below names the part of
-the project that answers the finding and the test or run that covers it. A
-finding whose part is not built yet says so and names its requirement, which
-stands on ``signoff/pending``. The figures in the failing cases of the two
-reviews are the reviewers' own, as the reviews give them; figures that the
-project measured name the run that made them.
+The plan had two reviews before work began and two more as it grew. The first
+review's nine findings changed the plan itself; the second review's three
+cases came later and were worked as part of the first cells. Each row below
+names the part of the project that answers the finding and the test or run
+that covers it. A finding whose part is not built yet says so and names its
+requirement, which stands on ``signoff/pending``. The figures in the failing
+cases of the reviews are the reviewers' own, as the reviews give them; figures
+that the project measured name the run that made them.
 
 First review
 ------------
@@ -72,10 +72,10 @@ First review
      - ``three_state_disable`` has no threshold crossing on a floating output,
        so its ``meas`` fails and ``ebufn_2`` would leave both libraries.
      - high
-     - The disable delay is the project's own: the time until Z, pulled
-       through 200 kΩ to the opposite rail, has moved 10 % of the swing
-       (``decks/disable.ctl``). A failed measurement drops only its arc.
-     - ``DisableRecords``, ``ThreeStateRun.OutputThatNeverMovesFailsItsDisableAlone``,
+     - The disable delay is the project's own, the driver's turn-off into a
+       held output, as finding 15 gives it (``decks/disable.ctl``). A failed
+       measurement drops only its arc.
+     - ``DisableRecords``, ``ThreeStateRun.CurrentThatNeverFallsFailsItsDisableAlone``,
        ``Evidence.DisableAgainstSecondSimulation``
    * - 6
      - Sign-off simulates the kit's SPICE for kind models unless
@@ -198,11 +198,11 @@ these failing cases are the reviewer's own.
      - A missing result line or a failed ``meas`` drops only its arc, which
        is listed by name with its deck and log; an ngspice error or a dead
        session fails the cell. The disable is measured in transients of its
-       own (``decks/disable.ctl``), with the driven output within 5 % of its
-       rail before the edge, and the enable transients leave the resistor open.
+       own (``decks/disable.ctl``), so that nothing it puts on Z is there
+       during an enable edge.
      - ``BlockErrors``, ``SessionErrors.FailedMeasureInPipeMode``,
        ``CellRunFailures``, ``CharCommand.FailedArcsAreListedAndLeftOut``,
-       ``DisableRecords.DrivenOutputJustOffItsRailFails`` and
+       ``DisableRecords.CurrentOfTheWrongSignBeforeTheEdgeFails`` and
        ``ThreeStateRun.MissingLinesFailTheDisableAndTheOutputCapacitance``
    * - 12
      - Yosys's ABC refuses a library of fewer than three cell classes and
@@ -230,6 +230,83 @@ these failing cases are the reviewer's own.
        side inputs tied to exactly the state its table holds, and the path
        file states each tie with a test against the table.
      - ``chalk:R9:timed-path``
+
+Review of the timed path, the study and the job list
+----------------------------------------------------
+
+At the third turn the plan was measured against a six-cell path and the
+written three-state tables, and its timing view, SDF round trip, study and
+job list were worked through again. The figures in these failing cases are
+the reviewers' own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - The disable of finding 11 measured the fixture. With 200 kΩ to the
+       opposite rail, chosen to keep the driven output within 5 % of its
+       rail, the hd ``ebufn_2`` ``three_state_disable`` ``cell_rise`` ran
+       from 276 ps to 3.02 ns along the load axis, the RC of the resistor and
+       the load, against the kit's flat 47 to 159 ps.
+     - high
+     - The disable is the driver's turn-off. A source holds Z at 10 % of the
+       swing from its driven rail, and the delay runs from TE_B's threshold
+       crossing until the current into that source has fallen to 10 % of its
+       value before the edge. The load plays no part, so the tables are
+       written over slew alone, on a one-variable template of their own. A
+       point whose current never falls to 10 % in its window fails its arc,
+       and a negative delay keeps its sign.
+     - ``DisableRecords``, ``DisableTables``,
+       ``ThreeStateRun.DisableEdgesComeFromTheirOwnLevels`` (both edges
+       worked out on a test cell whose edges differ),
+       ``ThreeStateRun.CurrentThatNeverFallsFailsItsDisableAlone``,
+       ``ThreeStateCommand.WritesEnableDisableAndOutputCapacitance`` (OpenSTA
+       and Yosys read the one-variable tables with no warning) and
+       ``Evidence.DisableAgainstSecondSimulation``
+   * - 16
+     - OpenSTA 3.1.0 keeps the slew of a ``when`` arc that a tie constant
+       disables (``xnor2_1`` B to Y with A tied high: 258 ps where the enabled
+       arc gives 122 ps), and the next stage comes out slow.
+     - medium
+     - Not built yet: the stage report names each stage whose slew in
+       OpenSTA differs from the enabled arc's table by more than 5 %.
+     - ``chalk:R9:timed-path``
+   * - 17
+     - The written libraries have no ``sdf_cond``, so the SDF round trip
+       applies one ``when`` arc's delay to both.
+     - high
+     - Not built yet: the writer puts ``sdf_cond`` beside every ``when``,
+       with the SDF of the timed path.
+     - ``chalk:R11:spef-sdf``
+   * - 18
+     - A timing view shifted by the rise and fall values is read with the
+       range ends that OpenSTA adds on max and min paths.
+     - high
+     - Not built yet: the view keeps no range on a three-state output, and
+       ``report_dcalc`` is compared with the unshifted table at the external
+       capacitor alone.
+     - ``chalk:R9:timed-path``
+   * - 19
+     - The kit's own library already holds Z's offset in its index, so a
+       shift or an annotation of Z moves the stage ten times the study's
+       effect.
+     - high
+     - Not built yet: the kit's library is timed as shipped, and ``annotate``
+       changes input pins only in the study.
+     - ``chalk:R9:timed-path``
+   * - 20
+     - ``collect`` could not equal ``char --jobs`` byte for byte, and a whole
+       kit was refused over one failed job.
+     - medium
+     - Not built yet: ``collect`` follows ``char``'s rule for a failed job,
+       and equality is shown with ``chalk-table diff``.
+     - ``chalk:char:list-jobs``
 
 Own findings
 ------------

@@ -343,8 +343,7 @@ every input pin has a source of its own, and then receives the control blocks
 filled from ``decks/switching.ctl``, ``decks/held.ctl`` and ``decks/free.ctl``,
 and for a three-state output also from ``decks/enable.ctl``,
 ``decks/disable.ctl`` and ``decks/output.ctl``. A three-state cell's
-``cell.cir`` also holds the release switch and the pull resistor of
-``decks/three_state.cir``.
+``cell.cir`` also holds the release switch of ``decks/three_state.cir``.
 Each block sets the side inputs to one state with ``alter``, ramps the pin
 under test and loops over its points with ``foreach``. ``--jobs N`` runs at
 most N sessions at once, longest first, and prints a line as each ends.
@@ -387,8 +386,8 @@ whose sense changes with the state (the inputs of ``xnor2_1``, the select of
      - Enable delays and transitions, and the enable pin's switching
        capacitance
    * - ``disable``
-     - Each level of the data input, over the whole grid, output pulled
-       through 200 kΩ to the far rail (``decks/disable.ctl``)
+     - Each level of the data input, over the slews, output held 10 % of the
+       swing off its driven rail by the clamp source (``decks/disable.ctl``)
      - Disable delays
    * - ``output``
      - Each level of the data input with the driver disabled, over the
@@ -616,26 +615,60 @@ bench holds its output about 1.5 ns, and the enable tables follow it.
 
 A disabled output floats at its old level and crosses no threshold, and
 sign-off does not simulate ``three_state_disable``. The disable delay is
-therefore defined here as the time from the enable's delay threshold
-crossing until Z, pulled through a 200 kΩ resistor (``Rpull``) to the
-opposite rail, has moved 10 % of the swing away from its driven rail. The
-disable is measured in transients of its own, because a resistor left on Z
-would slow the enable edge. The driven output must lie within 5 % of the
-swing of its rail at the start of the edge, or the arc fails with the level
-named. The resistor is as small as that rule allows with a margin of two:
-the pull-up of ``ebufn_2`` is about 4.5 kΩ at tt, so 200 kΩ leaves the driven
-output 2.2 % (hd) to 2.5 % (hdll) off its rail. A smaller resistor fails the
-5 % rule, and a larger one lengthens the delay further. The delay therefore
-measures the resistor and the load as much as the cell. In the ``make libs``
-run of 2026-12-20 the hd disable tables span 0.007 to 3.07 ns and the hdll
-ones 0.025 to 2.16 ns, against 37 to 47 ps in the kit's own hd tables. At a
-slow ramp the driver is already off when TE_B crosses its delay threshold,
-so the 1 to Z value can be a few picoseconds. The
-disable window is the ramp, 0.2 ns for the driver to turn off, and twice
-the time that the resistor needs to move the load and 10 fF for Z by 10 %.
-The disable group holds ``cell_rise`` and ``cell_fall`` over slew and load,
-and scalar zero transitions, because OpenSTA warns about a group without
-them and no transition of a floating output is measured.
+therefore defined here as the driver's turn-off. The clamp source holds Z at
+10 % of the swing from the rail it is driven to (1.62 V with A high and
+0.18 V with A low at tt), so that the driver delivers a current into it, and
+TE_B rises once. The delay runs from TE_B's delay threshold crossing until
+that current has fallen to 10 % of its value before the edge. The last time
+it falls through that level is taken, and the current must still lie within
+10 % of its old value at the end of the window, 1 ns after the ramp, or the
+arc fails. A failed arc is left out and listed with its deck and log, and
+no value is filled in. The time step is the ramp over 50 and at most 2 ps.
+
+Because the source holds Z, the load plays no part, and the disable group
+holds ``cell_rise`` and ``cell_fall`` over the input slew alone, on a
+template of its own (``disable_CELL``, with ``input_net_transition`` as its
+only variable). Both kits' own disable tables are flat along their load
+axis. An earlier definition timed Z's move away from its rail against a
+pull resistor to the opposite rail, and its tables measured the resistor and
+the load rather than the cell (design review, finding 15). At slow ramps the
+driver is off before TE_B reaches its threshold, so the 1 to Z delay becomes
+negative, and its sign is kept, as in the kits' tables. The disable is
+measured in transients of its own, because a source on Z would change the
+enable edge.
+
+.. list-table:: ``ebufn_2`` disable at tt, ``make libs`` run of 2026-12-20
+   :header-rows: 1
+
+   * - Slew (ns)
+     - hd 0 to Z (ps)
+     - hd 1 to Z (ps)
+     - hdll 0 to Z (ps)
+     - hdll 1 to Z (ps)
+   * - 0.01
+     - 50.2
+     - 20.5
+     - 50.4
+     - 24.4
+   * - 0.175
+     - 101.3
+     - 18.0
+     - 92.2
+     - 24.7
+   * - 1.5
+     - 125.9
+     - -46.5
+     - 127.6
+     - -49.7
+
+The kits' own tables give 0 to Z of 47 ps at 0.01 ns and 159 ps (hd) and
+149 ps (hdll) at 1.5 ns. ``Evidence.DisableAgainstSecondSimulation`` times
+both edges again at the middle slew (0.175 ns) in a deck of its own. In its
+run of 2026-12-20 on the CI sample it gave 101.2 and 18.0 ps on hd and 92.1
+and 24.8 ps on hdll, each within 0.05 ps of the table, so the two edges lie
+83 ps (hd) and 67 ps (hdll) apart there and a swap of them would show. The group also holds scalar zero transitions,
+because OpenSTA warns about a group without them and no transition of a
+floating output is measured.
 
 Z gets ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` (and
 ranges, by the rule for inputs) with the driver disabled. TE_B is held high,
@@ -678,8 +711,10 @@ Checks
        clamp; ``max_capacitance`` against a direct run; one model load a
        session; the table of an arc without ``when`` against one direct run
        of each sensitizing state at one grid point, to show that it holds
-       the slowest; the disable delay at the middle point of each disable
-       table against a deck of its own (3 % or 2 ps); a three-state output's
+       the slowest; both edges of each disable table at its middle slew
+       against a simulation of its own, whose current waveform is read back
+       and whose crossing is found by the test (3 % or 2 ps), with the two
+       edges apart there; a three-state output's
        capacitance from the printed charge, and against the time that a
        resistor takes to charge it and a capacitor of the written value
        (5 %, where a halved or doubled capacitor misses); every pin's
