@@ -661,14 +661,14 @@ enable edge.
      - 127.6
      - -49.7
 
-The kits' own tables give 0 to Z of 47 ps at 0.01 ns and 159 ps (hd) and
-149 ps (hdll) at 1.5 ns. ``Evidence.DisableAgainstSecondSimulation`` times
-both edges again at the middle slew (0.175 ns) in a deck of its own. In its
-run of 2026-12-20 on the CI sample it gave 101.2 and 18.0 ps on hd and 92.1
-and 24.8 ps on hdll, each within 0.05 ps of the table, so the two edges lie
-83 ps (hd) and 67 ps (hdll) apart there and a swap of them would show. The group also holds scalar zero transitions,
-because OpenSTA warns about a group without them and no transition of a
-floating output is measured.
+The kits' own tables give 0 to Z of 47 ps at 0.01 ns and 159 ps (hd) and 149
+ps (hdll) at 1.5 ns. ``Evidence.DisableAgainstSecondSimulation`` times both
+edges again at the middle slew (0.175 ns) in a deck of its own. In its run of
+2026-12-20 on the CI sample it gave 101.2 and 18.0 ps on hd and 92.1 and 24.8
+ps on hdll, each within 0.05 ps of the table, so the two edges lie 83 ps (hd)
+and 67 ps (hdll) apart there and a swap of them would show. The group also
+holds scalar zero transitions, because OpenSTA warns about a group without
+them and no transition of a floating output is measured.
 
 Z gets ``capacitance``, ``rise_capacitance`` and ``fall_capacitance`` (and
 ranges, by the rule for inputs) with the driver disabled. TE_B is held high,
