@@ -486,3 +486,37 @@ TEST(CharCommand, ScreenIsLogged)
     EXPECT_TRUE(contains(cases, "small_ao21_strong,A,B&C,rise,switching,")) << cases;
     EXPECT_TRUE(contains(cases, "small_ao21_strong,A,B&C,rise,held,")) << cases;
 }
+
+TEST(CharCommand, WorkerCountLeavesTheLibraryUnchanged)
+{
+    namespace fs = std::filesystem;
+    ScratchFolder folder;
+    chalk::test::write_text(folder.file("kit"), "[kit]\nname = small\nprefix = small_\nlef = " +
+                                                    case_path("char_cells.lef") + "\nmodels = " +
+                                                    case_path("char_models.spice") + "\n\n[tt]\nliberty = " +
+                                                    case_path("char_cells.lib") + "\nsection = tt\n");
+    fs::create_directories(folder.file("netlists"));
+    fs::copy_file(case_path("char_cells.spice"), folder.file("netlists/small_ao21_strong.spice"));
+    chalk::test::write_text(folder.file("cells.txt"), "ao21_strong\n");
+
+    // Run the same cell with one worker and with three, each spelling of --jobs
+    std::string common = "char --kit " + folder.file("kit") + " --corner tt --cells " + folder.file("cells.txt") +
+                         " --netlists " + folder.file("netlists") + " --decks " + CHALK_SOURCE_DIR +
+                         "/decks --out " + folder.file("run") + " --lib " + folder.file("small.lib");
+    std::vector<std::string> texts;
+    for (const char* jobs : {"--jobs 1", "-j3", "--jobs=3"}) {
+        auto run = chalk::test::run_chalk(common + " " + std::string(jobs));
+        EXPECT_EQ(run.status, 0) << run.output << run.error;
+        texts.push_back(chalk::test::read_text(folder.file("small.lib")));
+    }
+
+    // Name the command without its worker count, and write the same bytes
+    ASSERT_FALSE(texts[0].empty());
+    std::string header = texts[0].substr(0, texts[0].find("library ("));
+    progress(header);
+    EXPECT_TRUE(contains(header, "/* Command: chalk-table " + common + " */\n")) << header;
+    EXPECT_FALSE(contains(header, " -j")) << header;
+    EXPECT_FALSE(contains(header, "--jobs")) << header;
+    EXPECT_EQ(texts[0], texts[1]);
+    EXPECT_EQ(texts[0], texts[2]);
+}

@@ -34,7 +34,8 @@ int run(const std::vector<std::string>& arguments)
         ("help,h", "show this help");
 
     options::variables_map values;
-    options::store(options::command_line_parser(arguments).options(visible).run(), values);
+    auto parsed = options::command_line_parser(arguments).options(visible).run();
+    options::store(parsed, values);
     options::notify(values);
     if (values.count("help")) {
         std::cout << visible << "\n";
@@ -111,10 +112,14 @@ int run(const std::vector<std::string>& arguments)
              ", in fF; a three-state output's with its driver disabled"},
         request.out + "/measurements.csv");
 
-    // Write the cells that passed; failed ones are named above and left out
+    // Write the cells that passed; failed ones are named above and left out.
+    // The command in the header leaves out --jobs, because the worker count
+    // changes no number and the same run must give the same file.
     std::string command = "chalk-table char";
-    for (const auto& argument : arguments)
-        command += " " + argument;
+    for (const auto& option : parsed.options)
+        if (option.string_key != "jobs")
+            for (const auto& token : option.original_tokens)
+                command += " " + token;
     const auto& library = kit_library.library();
     std::string name = "chalk_" + library.first_name();
     std::vector<std::string> banner = {
