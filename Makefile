@@ -10,14 +10,18 @@ LIBNAME := tt_025C_1v80
 CHALK := $(BUILD)/chalk-table
 CONFIGS := hd-sample hdll-sample hd hdll
 
-.PHONY: all tool unit extract sample libs own-checks signoff check bench fuzz
+.PHONY: all packages tool unit extract sample libs own-checks signoff check bench fuzz
 .PHONY: $(addprefix sample-,$(KITS)) $(addprefix full-,$(KITS))
 
 all: tool
 
-# Build the tool and the tests
-tool:
-	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release
+# Install the Debian packages that the build uses
+packages:
+	scripts/install-packages
+
+# Build the tool and the tests, keeping compiled objects in the build's own ccache
+tool: packages
+	cmake -S . -B $(BUILD) -DCMAKE_BUILD_TYPE=Release -DCHALK_CCACHE_DIR=$(BUILD)/ccache
 	cmake --build $(BUILD) -j $(JOBS)
 
 unit: tool
@@ -80,11 +84,17 @@ signoff: tool
 	done
 	$(BUILD)/chalk_evidence --gtest_filter='*AfterSignoff*'
 
+# Run every stage of CI in turn and print the time of each
 check:
-	$(MAKE) unit
-	$(MAKE) sample
-	$(MAKE) own-checks
-	$(MAKE) signoff
+	@times=""; \
+	for stage in tool unit extract sample own-checks signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) $$stage; \
+	    seconds=$$(( $$(date +%s) - start )); \
+	    echo "make: stage $$stage took $$seconds s"; \
+	    times="$$times  $$stage $$seconds s\n"; \
+	done; \
+	printf "make: stage times\n$$times"
 	scripts/check-pending
 
 # Fuzz the Liberty reader with libFuzzer, a fixed count of runs from seed 1

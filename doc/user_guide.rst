@@ -18,9 +18,14 @@ that is not built yet stands on ``signoff/pending``.
 Building and running
 --------------------
 
-You need cmake, g++, flex, bison, Boost, zlib and GoogleTest to build, and
-ngspice, OpenSTA (``sta``), Yosys and ``signoff`` to characterise and check.
-``$PDK_ROOT`` must hold sky130A and ``sky130_fd_sc_hdll``.
+You need ngspice, OpenSTA (``sta``), Yosys and ``signoff`` to characterise
+and check, and ``$PDK_ROOT`` must hold sky130A and ``sky130_fd_sc_hdll``. The
+build's own packages (cmake, g++, make, flex, bison, Boost, zlib, GoogleTest
+and ccache) are listed once, in ``scripts/packages.txt``. ``make libs`` and
+``make check`` both start with ``scripts/install-packages``, which installs the
+missing ones with ``apt-get`` when you run it as root and does nothing when all
+are present. Without root it installs nothing, names each missing package with
+the ``apt-get`` line to run, and the command stops.
 
 .. list-table::
    :header-rows: 1

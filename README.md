@@ -14,7 +14,7 @@ Run the tests (the CI sample is characterised afresh, then the unit tests, the o
 
     make check
 
-`.ci/run` installs the packages that the build uses and calls `make check`.
+Both commands first run `scripts/install-packages`, which installs with `apt-get` the Debian packages of `scripts/packages.txt` that are missing. Run them as root on a fresh machine. Without root a missing package stops the command, with a message that names it and the `apt-get` line to run. `.ci/run` installs the same packages and calls `make check`, which prints the time of each stage.
 
 Two more targets stand outside CI. `make fuzz` fuzzes the Liberty reader and writer with libFuzzer for a fixed count of runs from a fixed seed (it needs Debian's `clang`), and `make bench` times parsing and writing the hd tt library against OpenSTA's `read_liberty` (`reports/performance.md`).
 
@@ -22,7 +22,7 @@ Two more targets stand outside CI. `make fuzz` fuzzes the Liberty reader and wri
 
 | Tool | Used for |
 | --- | --- |
-| cmake, g++, flex, bison, Boost, zlib, GoogleTest | building `chalk-table` and its tests |
+| cmake, g++, make, flex, bison, Boost (headers and program options), zlib, GoogleTest, ccache | building `chalk-table` and its tests; `scripts/install-packages` installs them from Debian (`cmake g++ make flex bison libboost-dev libboost-program-options-dev zlib1g-dev libgtest-dev ccache`) |
 | ngspice | every simulation |
 | OpenSTA (`sta`) and Yosys | reading every written Liberty file |
 | `signoff` | the project's sign-off: extraction of the netlists and the judgement of every written library |
