@@ -17,6 +17,19 @@
 
 namespace chalk::test {
 
+// Source folder and chalk-table binary of this build. Only tests/paths.cpp is
+// compiled with them, so that no other object names a path and a copy of the
+// tree elsewhere takes those objects from ccache.
+const char* source_dir();
+const char* table_binary();
+
+} // namespace chalk::test
+
+#define CHALK_SOURCE_DIR (::chalk::test::source_dir())
+#define CHALK_TABLE_BINARY (::chalk::test::table_binary())
+
+namespace chalk::test {
+
 inline std::string case_path(const std::string& name)
 {
     return std::string(CHALK_SOURCE_DIR) + "/tests/cases/" + name;
@@ -102,7 +115,6 @@ inline liberty::Document read_kit(const std::string& relative)
     return document;
 }
 
-#ifdef CHALK_TABLE_BINARY
 struct CommandResult {
     int status = -1;
     std::string output;
@@ -133,7 +145,6 @@ inline CommandResult run_chalk(const std::string& arguments)
     std::remove(err.c_str());
     return result;
 }
-#endif
 
 struct Shell {
     int status = -1;
