@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had two reviews before work began and two more as it grew. The first
+The plan had two reviews before work began and three more as it grew. The first
 review's nine findings changed the plan itself; the second review's three
 cases came later and were worked as part of the first cells. Each row below
 names the part of the project that answers the finding and the test or run
@@ -307,6 +307,64 @@ the reviewers' own.
      - Not built yet: ``collect`` follows ``char``'s rule for a failed job,
        and equality is shown with ``chalk-table diff``.
      - ``chalk:char:list-jobs``
+
+Review of the receiver models and unshipped corners
+---------------------------------------------------
+
+At the fourth turn the plan gained the receiver capacitance models and the
+skewed corners ``sf`` and ``fs``. The review of that part gave three findings,
+and a fourth came from a run of ``signoff lock``. The figures in rows 21 and
+22 are the reviewer's own, and row 24 quotes the lock check's message.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - A second receiver capacitance taken as the charge from the delay
+       threshold to 80 % of an ideal ramp reached 80 % at hd ``inv_8`` A
+       13.8 % early under a 30 ps ramp through 3 kΩ, because the Miller
+       charge arrives inside the window under a resistive driver.
+     - high
+     - Not built yet: the two capacitances are fitted to a ramp through a
+       resistor at each grid point, and the charge windows are the first
+       guess and a control.
+     - ``chalk:R16:receiver-models``
+   * - 22
+     - A pin left out of a cell when its receiver model misses leaves the
+       function naming an unknown port, and OpenSTA gives warning 1130.
+     - high
+     - Not built yet: a miss leaves out only that arc's receiver groups,
+       listed by name with the measured error.
+     - ``chalk:R16:receiver-models``
+   * - 23
+     - The plan called the skewed corners' limits files locked while the
+       lock held only the tt, ss and ff files.
+     - medium
+     - The lock holds ``signoff/hd-skew.limits.toml`` and
+       ``signoff/hdll-skew.limits.toml``, and the project holds copies of
+       both. No configuration includes them until the skewed corners are
+       built.
+     - sign-off's ``lock`` check in every configuration; the corners
+       themselves wait on ``chalk:R16:extra-corners``
+   * - 24
+     - A file added to the lock fails every ``signoff run`` of a project
+       that has not copied it yet ("2 of 6 locked files are missing or
+       changed"), so a lock change made during another issue turns that
+       issue's CI red.
+     - medium
+     - A lock change lands with the issue that copies it, and that issue is
+       taken first. The two skewed limits files were copied unchanged
+       (``rsync -rl --exclude pending ../shared/lock/ .``) ahead of the
+       timed path.
+     - sign-off's ``lock`` check, which passed with 0 of 6 locked files
+       missing or changed in ``signoff lock`` on 2026-12-20 and passes in
+       every ``signoff run`` of CI
 
 Own findings
 ------------
