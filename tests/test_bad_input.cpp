@@ -283,8 +283,14 @@ TEST(Validate, CountsValuesAgainstTemplateIndex)
 TEST(Validate, ChecksTemplates)
 {
     std::string values = "          values (\"1, 2, 3\", \"4, 5, 6\");\n        }\n";
-    std::string unknown = check(with_table("        cell_rise (del_9_9) {\n" + values));
-    EXPECT_EQ(unknown, "check.lib:11:9: cell_rise(del_9_9) names template del_9_9, which the library does not define");
+    // Check a missing template is a warning at the table's head
+    std::string unknown_text = with_table("        cell_rise (del_9_9) {\n" + values);
+    EXPECT_EQ(check(unknown_text), "");
+    auto warnings = validate(read_string(unknown_text, "check.lib"));
+    ASSERT_EQ(warnings.size(), 1u);
+    EXPECT_EQ(warnings.front().str(), "check.lib:11:9: warning: cell inv, pin Y, table cell_rise names template "
+                                      "del_9_9, which the library does not define, so its values are not counted "
+                                      "against an index");
     EXPECT_NE(check(with_table("        cell_rise () {\n" + values)).find("names no template"), std::string::npos);
 
     // Check scalar tables hold exactly one number and no index

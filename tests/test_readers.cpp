@@ -2,15 +2,20 @@
 #include "liberty/compare.hpp"
 #include "liberty/function.hpp"
 #include "liberty/reader.hpp"
+#include "liberty/table.hpp"
+#include "liberty/validate.hpp"
 #include "liberty/writer.hpp"
 #include "support.hpp"
 
+#include <algorithm>
 #include <filesystem>
 #include <functional>
+#include <regex>
 
 using namespace chalk::liberty;
 using chalk::test::case_path;
 using chalk::test::progress;
+using chalk::test::read_text;
 using chalk::test::run_chalk;
 using chalk::test::ScratchFolder;
 using chalk::test::write_text;
@@ -72,6 +77,48 @@ SyntaxError syntax_error_of(const std::function<void()>& action)
 std::string shell_word(const std::string& path)
 {
     return "'" + path + "'";
+}
+
+// Lines of TEXT that hold PART
+std::vector<std::string> lines_with(const std::string& text, const std::string& part)
+{
+    std::vector<std::string> found;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line))
+        if (contains(line, part))
+            found.push_back(line);
+    return found;
+}
+
+// Copy of a case with one piece of text replaced, which must be there
+std::string variant(const ScratchFolder& scratch, const std::string& name, const std::string& from,
+                    const std::string& to, const std::string& as)
+{
+    std::string text = read_text(readers_case(name));
+    std::size_t at = text.find(from);
+    if (at == std::string::npos)
+        throw std::runtime_error(name + " holds no '" + from + "'");
+    text.replace(at, from.size(), to);
+    std::string path = scratch.file(as);
+    write_text(path, text);
+    return path;
+}
+
+const std::string derate_one = "slew_derate_from_library : 1.0000000000;";
+const std::string derate_075 = "slew_derate_from_library : 0.7500000000;";
+
+// Warning that fmt prints for the cell_rise of inv in cell_rise_no_template.lib
+std::string inv_warning(const std::string& path)
+{
+    return path + ":46:17: warning: cell inv, pin Y, table cell_rise names template del_9_9, which the library "
+                  "does not define, so its values are not counted against an index";
+}
+
+std::string inv_error(const std::string& path)
+{
+    return "cell inv, pin Y, table cell_rise at " + path + ":46:17 names template del_9_9, which the library "
+           "does not define, so its index is unknown";
 }
 
 } // namespace
@@ -269,5 +316,266 @@ TEST(ParenValues, FmtRefusesAnUnbalancedValue)
         EXPECT_EQ(result.error.rfind(input + ":5:", 0), 0u) << result.error;
         EXPECT_FALSE(fs::exists(output)) << "fmt wrote " << output;
         EXPECT_EQ(scratch.entries(), 1u);
+    }
+}
+
+// Tables that name a template the library does not define
+
+TEST(MissingTemplate, WarnsWithLocationAndName)
+{
+    std::string path = readers_case("cell_rise_no_template.lib");
+    progress("validate " + path);
+    auto warnings = validate(read_file(path));
+    ASSERT_EQ(warnings.size(), 1u);
+    EXPECT_EQ(warnings.front().location.line, 46);
+    EXPECT_EQ(warnings.front().location.column, 17);
+    EXPECT_EQ(warnings.front().str(), inv_warning(path));
+
+    // Check each setup and hold table in file order
+    std::string constraint = readers_case("constraint_no_template.lib");
+    progress("validate " + constraint);
+    warnings = validate(read_file(constraint));
+    ASSERT_EQ(warnings.size(), 4u);
+    const std::pair<int, const char*> expected[] = {
+        {28, "fall_constraint"}, {35, "rise_constraint"}, {46, "fall_constraint"}, {49, "rise_constraint"}};
+    for (std::size_t i = 0; i < warnings.size(); ++i) {
+        EXPECT_EQ(warnings[i].str(), constraint + ":" + std::to_string(expected[i].first) + ":17: warning: cell dff, "
+                                         + "pin D, table " + expected[i].second + " names template SETUP_HOLD, "
+                                         + "which the library does not define, so its values are not counted "
+                                           "against an index");
+    }
+
+    // Check a library without the template gives none
+    EXPECT_TRUE(validate(read_file(readers_case("merge_base.lib"))).empty());
+}
+
+TEST(MissingTemplate, ChecksOnlyNumberLists)
+{
+    auto table = [](const std::string& body) {
+        return "library (t) {\n"
+               "  cell (inv) {\n"
+               "    pin (Y) {\n"
+               "      timing () {\n"
+               "        cell_rise (del_9_9) {\n"
+               + body
+               + "        }\n"
+                 "      }\n"
+                 "    }\n"
+                 "  }\n"
+                 "}\n";
+    };
+    auto check = [](const std::string& text) {
+        try {
+            auto warnings = validate(read_string(text, "check.lib"));
+            return warnings.size() == 1 ? std::string() : std::to_string(warnings.size()) + " warnings";
+        } catch (const SyntaxError& error) {
+            return std::string(error.what());
+        }
+    };
+
+    // Check counts against the own index are not judged, one value short of 2 x 3 included
+    std::string index = "          index_1 (\"1, 2\");\n          index_2 (\"1, 2, 3\");\n";
+    EXPECT_EQ(check(table(index + "          values (\"1, 2, 3\", \"4, 5, 6\");\n")), "");
+    EXPECT_EQ(check(table(index + "          values (\"1, 2, 3\", \"4, 5\");\n")), "");
+    EXPECT_EQ(check(table("          values (\"0.5\");\n")), "");
+
+    // Check number lists, a missing values and repeats stay faults
+    EXPECT_EQ(check(table("          index_1 (\"1, x\");\n          values (\"1, 2\");\n")),
+              "check.lib:6:11: index_1 has 'x' where a number belongs");
+    EXPECT_EQ(check(table(index + "          values (\"1, 2, 3\", \"4, y, 6\");\n")),
+              "check.lib:8:11: values string 2 has 'y' where a number belongs");
+    EXPECT_EQ(check(table(index)), "check.lib:5:9: cell_rise(del_9_9) has no values");
+    EXPECT_EQ(check(table("          values (\"1\");\n          values (\"2\");\n")),
+              "check.lib:7:11: values is given twice in cell_rise(del_9_9)");
+    EXPECT_EQ(check(table("          index_1 (\"1\");\n          index_1 (\"2\");\n          values (\"1\");\n")),
+              "check.lib:7:11: index_1 is given twice in cell_rise(del_9_9)");
+}
+
+TEST(MissingTemplate, FmtAndDiffKeepTheFile)
+{
+    for (const char* name : {"cell_rise_no_template.lib", "constraint_no_template.lib", "unknown_template.lib"}) {
+        ScratchFolder scratch;
+        std::string input = readers_case(name);
+        std::string output = scratch.file("out.lib");
+        auto written = run_chalk("fmt " + shell_word(input) + " -o " + shell_word(output));
+        EXPECT_EQ(written.status, 0) << written.error;
+        // Check every line of stderr is a located warning that names the template
+        auto lines = lines_with(written.error, "");
+        EXPECT_FALSE(lines.empty()) << written.error;
+        for (const auto& line : lines) {
+            EXPECT_EQ(line.rfind(input, 0), 0u) << line;
+            std::string rest = line.substr(std::min(line.size(), input.size()));
+            EXPECT_TRUE(std::regex_match(rest, std::regex(":[0-9]+:[0-9]+: warning: .* names template "
+                                                          "(del_7_7|del_9_9|SETUP_HOLD), which the library .*")))
+                << line;
+        }
+
+        // Compare both ways and write the written file again
+        auto same = run_chalk("diff " + shell_word(input) + " " + shell_word(output));
+        EXPECT_EQ(same.status, 0) << same.output << same.error;
+        EXPECT_EQ(same.output, "0 differences\n");
+        auto again = run_chalk("fmt " + shell_word(output) + " -o " + shell_word(scratch.file("again.lib")));
+        EXPECT_EQ(again.status, 0) << again.error;
+        EXPECT_EQ(read_text(scratch.file("again.lib")), read_text(output)) << name;
+    }
+}
+
+TEST(MissingTemplate, EveryCommandPrintsTheWarning)
+{
+    ScratchFolder scratch;
+    std::string library = readers_case("cell_rise_no_template.lib");
+    std::string warning = inv_warning(library);
+    auto expect_warning = [&](const std::string& command, const chalk::test::CommandResult& result) {
+        EXPECT_TRUE(contains(result.error, warning + "\n")) << command << ": " << result.error;
+    };
+
+    // Commands that take the file as an argument
+    write_text(scratch.file("cells.txt"), "inv\n");
+    write_text(scratch.file("measured.csv"),
+               "cell,pin,attribute,value_ff,value2_ff,run\ninv,A,capacitance,2.5,,run_1\n");
+    const std::pair<std::string, std::string> commands[] = {
+        {"fmt", "fmt " + shell_word(library) + " -o " + shell_word(scratch.file("fmt.lib"))},
+        {"diff", "diff " + shell_word(library) + " " + shell_word(library)},
+        {"subset", "subset " + shell_word(library) + " --cells " + shell_word(scratch.file("cells.txt")) + " -o "
+                       + shell_word(scratch.file("subset.lib"))},
+        {"scale",
+         "scale " + shell_word(library) + " --factor cell_fall=1.1 -o " + shell_word(scratch.file("scale.lib"))},
+        {"merge", "merge " + shell_word(readers_case("merge_base.lib")) + " " + shell_word(library)
+                      + " --name merged -o " + shell_word(scratch.file("merge.lib"))},
+        {"annotate", "annotate " + shell_word(library) + " --measurements " + shell_word(scratch.file("measured.csv"))
+                         + " -o " + shell_word(scratch.file("annotate.lib"))},
+        {"lookup", "lookup " + shell_word(library)
+                       + " --cell inv --pin Y --related A --table cell_fall --slew 0.01 --load 0.0005"},
+    };
+    for (const auto& [name, arguments] : commands) {
+        auto result = run_chalk(arguments);
+        EXPECT_EQ(result.status, 0) << name << ": " << result.error;
+        expect_warning(name, result);
+    }
+
+    // Point two kits at a copy with the kit prefix, through $PDK_ROOT as twins asks
+    std::string copy = variant(scratch, "cell_rise_no_template.lib", "cell (\"inv\")", "cell (\"kit_inv\")", "kit.lib");
+    std::string kit_warning = copy + ":46:17: warning: cell kit_inv, pin Y, table cell_rise names template del_9_9, "
+                                     "which the library does not define, so its values are not counted against an "
+                                     "index";
+    for (const char* kit : {"one", "two"})
+        write_text(scratch.file(kit), std::string("[kit]\nname = ") + kit + "\nprefix = kit_\n"
+                                          "lef = $PDK_ROOT/none.lef\nmodels = $PDK_ROOT/none.spice\n\n"
+                                          "[tt]\nliberty = $PDK_ROOT/kit.lib\nsection = tt\n");
+    auto kit_run = [&](const std::string& arguments) {
+        return chalk::test::shell("env PDK_ROOT=" + shell_word(scratch.path().string()) + " '" + CHALK_TABLE_BINARY
+                                  + "' " + arguments);
+    };
+    auto twins = kit_run("twins --cells " + shell_word(scratch.file("cells.txt")) + " --kit "
+                         + shell_word(scratch.file("one")) + " --kit " + shell_word(scratch.file("two")) + " -o "
+                         + shell_word(scratch.file("twins.md")));
+    EXPECT_EQ(twins.status, 0) << twins.output;
+    EXPECT_EQ(lines_with(twins.output, "warning:").size(), 2u) << twins.output;
+    EXPECT_EQ(lines_with(twins.output, kit_warning).size(), 2u) << twins.output;
+
+    // Let char stop after its read, for want of netlists
+    auto char_run = kit_run("char --kit " + shell_word(scratch.file("one")) + " --corner tt --cells "
+                            + shell_word(scratch.file("cells.txt")) + " --netlists " + shell_word(scratch.file("none"))
+                            + " --out " + shell_word(scratch.file("run")) + " --lib "
+                            + shell_word(scratch.file("char.lib")));
+    EXPECT_NE(char_run.status, 0) << char_run.output;
+    EXPECT_EQ(lines_with(char_run.output, kit_warning).size(), 1u) << char_run.output;
+    EXPECT_FALSE(fs::exists(scratch.file("char.lib")));
+}
+
+TEST(MissingTemplate, LookupStopsOnTheTable)
+{
+    ScratchFolder scratch;
+    std::string library = readers_case("cell_rise_no_template.lib");
+    auto result = run_chalk("lookup " + shell_word(library)
+                            + " --cell inv --pin Y --related A --table cell_rise --slew 0.01 --load 0.0005");
+    EXPECT_EQ(result.status, 2) << result.error;
+    EXPECT_EQ(result.output, "");
+    EXPECT_TRUE(contains(result.error, "chalk-table lookup: " + inv_error(library) + "\n")) << result.error;
+    EXPECT_EQ(scratch.entries(), 0u);
+
+    // Check the same arc still gives its other tables, at a grid point
+    auto fall = run_chalk("lookup " + shell_word(library)
+                          + " --cell inv --pin Y --related A --table cell_fall --slew 0.01 --load 0.0005");
+    EXPECT_EQ(fall.status, 0) << fall.error;
+    EXPECT_EQ(fall.output, "0.021\n");
+
+    // Check the library call names the table the same way
+    auto document = read_file(library);
+    const Node& timing = find_arc(document.library(), "inv", "Y", "A");
+    try {
+        read_table(document.library(), find_table(timing, "cell_rise"), "inv", "Y");
+        ADD_FAILURE() << "read_table read a table without its template";
+    } catch (const MissingTemplate& error) {
+        EXPECT_EQ(std::string(error.what()), inv_error(library));
+    }
+}
+
+TEST(MissingTemplate, ScaleNeedsNoIndex)
+{
+    // Scale multiplies values only, so both kinds of table scale with a warning
+    ScratchFolder scratch;
+    struct Case {
+        const char* name;
+        const char* factor;
+        const char* before;
+        const char* after;
+    };
+    const Case cases[] = {
+        {"cell_rise_no_template.lib", "cell_rise=2", "values(\"0.025, 0.066, 0.271\"", "values(\"0.05, 0.132, 0.542\""},
+        {"constraint_no_template.lib", "fall_constraint=2", "values(\"-0.048\")", "values(\"-0.096\")"},
+        {"constraint_no_template.lib", "cell_rise=2", "values(\"-0.048\")", "values(\"-0.048\")"},
+    };
+    for (const auto& item : cases) {
+        std::string input = readers_case(item.name);
+        std::string output = scratch.file("scaled.lib");
+        ASSERT_TRUE(contains(read_text(input), item.before)) << item.name;
+        auto result =
+            run_chalk("scale " + shell_word(input) + " --factor " + item.factor + " -o " + shell_word(output));
+        EXPECT_EQ(result.status, 0) << result.error;
+        EXPECT_FALSE(lines_with(result.error, "warning:").empty()) << result.error;
+        EXPECT_TRUE(contains(read_text(output), item.after)) << item.name << " " << item.factor;
+    }
+}
+
+TEST(MissingTemplate, MergeConversionStopsOnTheTable)
+{
+    ScratchFolder scratch;
+    std::string library = readers_case("cell_rise_no_template.lib");
+    std::string base = readers_case("merge_base.lib");
+    std::string base_075 = variant(scratch, "merge_base.lib", derate_one, derate_075, "base_075.lib");
+    std::string library_075 = variant(scratch, "cell_rise_no_template.lib", derate_one, derate_075, "inv_075.lib");
+    std::string output = scratch.file("merged.lib");
+    auto merge = [&](const std::string& first, const std::string& second) {
+        return run_chalk("merge " + shell_word(first) + " " + shell_word(second) + " --name merged -o "
+                         + shell_word(output));
+    };
+
+    // Convert the library with the table to the base derate
+    auto converted = merge(base_075, library);
+    EXPECT_EQ(converted.status, 2) << converted.error;
+    EXPECT_TRUE(contains(converted.error, "  cell_rise_no_template.lib: " + inv_error(library) + "\n"))
+        << converted.error;
+    EXPECT_FALSE(fs::exists(output));
+
+    // Check a cell that both libraries hold under two derates
+    auto shared = merge(library, library_075);
+    EXPECT_EQ(shared.status, 2) << shared.error;
+    EXPECT_TRUE(contains(shared.error, "  inv_075.lib: " + inv_error(library_075) + "\n")) << shared.error;
+    EXPECT_FALSE(fs::exists(output));
+
+    // Check a merge that leaves the table alone: the table in the base, or equal derates
+    for (const auto& [first, second] : {std::pair{library, base_075}, std::pair{base, library}}) {
+        auto result = merge(first, second);
+        EXPECT_EQ(result.status, 0) << result.error;
+        ASSERT_TRUE(fs::exists(output)) << result.error;
+        auto merged = read_file(output);
+        const Node& table = merged.library().group("cell", "inv").group("pin", "Y").groups("timing").front()->group(
+            "cell_rise", "del_9_9");
+        EXPECT_EQ(table.values.size(), 1u);
+        auto original = read_file(library);
+        auto difference = compare(original.library().group("cell", "inv"), merged.library().group("cell", "inv"));
+        EXPECT_FALSE(difference) << difference->str();
+        fs::remove(output);
     }
 }

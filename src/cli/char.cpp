@@ -3,7 +3,7 @@
 #include "char/libout.hpp"
 #include "cli/command.hpp"
 #include "liberty/header.hpp"
-#include "liberty/reader.hpp"
+#include "liberty/validate.hpp"
 #include "liberty/writer.hpp"
 
 #include <boost/program_options.hpp>
@@ -61,7 +61,7 @@ int run(const std::vector<std::string>& arguments)
     const auto& kit_corner = request.kit.corner(request.corner);
     std::cout << "chalk-table char: " << request.kit.name << " " << request.corner << ", " << request.cells.size()
               << " cells, " << request.workers << " at a time, reading " << kit_corner.liberty << "\n";
-    auto kit_library = chalk::liberty::read_file(kit_corner.liberty);
+    auto kit_library = chalk::liberty::read_checked(kit_corner.liberty);
     std::filesystem::create_directories(request.out);
 
     // Run the sessions

@@ -79,7 +79,7 @@ int run(const std::vector<std::string>& arguments)
 
     // Find the arc and its table, and interpolate
     const auto& timing = chalk::liberty::find_arc(library, cell, pin, related, filter);
-    auto table = chalk::liberty::read_table(library, chalk::liberty::find_table(timing, kind));
+    auto table = chalk::liberty::read_table(library, chalk::liberty::find_table(timing, kind), cell, pin);
     double value = chalk::liberty::lookup(table, slew, load);
     std::printf("%.10g\n", value);
 

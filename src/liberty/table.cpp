@@ -164,7 +164,7 @@ const Node* find_template(const Node& library, std::string_view name)
     return nullptr;
 }
 
-Table read_table(const Node& library, const Node& group)
+Table read_table(const Node& library, const Node& group, std::string_view cell, std::string_view pin)
 {
     Table table;
     table.group = &group;
@@ -175,9 +175,11 @@ Table read_table(const Node& library, const Node& group)
         throw Error(describe(group) + " names no template");
     if (name != "scalar") {
         table.shape = find_template(library, name);
-        if (!table.shape)
-            throw Error(describe(group) + " names template " + name + ", which " + library.label() +
-                        " does not define");
+        if (!table.shape) {
+            std::string where = group.location.known() ? " at " + group.location.str() : "";
+            throw MissingTemplate(table_place(cell, pin, group) + where + " names template " + name +
+                                  ", which the library does not define, so its index is unknown");
+        }
     }
 
     // Count the axes as the validator does

@@ -26,9 +26,16 @@ struct Table {
 // Template of LIBRARY named NAME (any *_template group), null when absent
 const Node* find_template(const Node& library, std::string_view name);
 
+// A table that names a template its library does not define
+class MissingTemplate : public Error {
+public:
+    using Error::Error;
+};
+
 // Read GROUP, a table inside LIBRARY. Each index is the table's own index_N,
-// else the template's.
-Table read_table(const Node& library, const Node& group);
+// else the template's. A template that the library does not define throws
+// MissingTemplate naming CELL and PIN, the cell and pin the table stands in.
+Table read_table(const Node& library, const Node& group, std::string_view cell = {}, std::string_view pin = {});
 
 // Value at SLEW and LOAD, each axis matched by its template variable
 // (input_net_transition or input_transition_time for the slew,

@@ -412,4 +412,14 @@ std::string describe(const Node& node)
     return text;
 }
 
+std::string table_place(std::string_view cell, std::string_view pin, const Node& table)
+{
+    std::string text;
+    if (!cell.empty())
+        text += "cell " + std::string(cell) + ", ";
+    if (!pin.empty())
+        text += "pin " + std::string(pin) + ", ";
+    return text + "table " + table.name;
+}
+
 } // namespace chalk::liberty

@@ -155,4 +155,8 @@ Document make_library(std::string name);
 // Text naming a node for messages: cell(X) at FILE:LINE:COLUMN
 std::string describe(const Node& node);
 
+// Cell, pin and table for messages, such as "cell inv, pin Y, table
+// cell_rise". An empty cell or pin is left out.
+std::string table_place(std::string_view cell, std::string_view pin, const Node& table);
+
 } // namespace chalk::liberty

@@ -236,6 +236,8 @@ public:
             node(*child, document.root);
     }
 
+    std::vector<Warning> warnings;
+
 private:
     using Templates = std::unordered_map<std::string, const Node*>;
 
@@ -262,6 +264,14 @@ private:
             templates_ = &own;
         }
 
+        // Note the cell and pin for messages
+        const Node* saved_cell = cell_;
+        const Node* saved_pin = pin_;
+        if (node.is_group("cell"))
+            cell_ = &node;
+        else if (node.is_group("pin") || node.is_group("bus") || node.is_group("bundle"))
+            pin_ = &node;
+
         if (is_template(node))
             shape(node);
         else if (is_table(node))
@@ -269,6 +279,8 @@ private:
         for (const auto& child : node.children)
             this->node(*child, node);
         templates_ = saved;
+        cell_ = saved_cell;
+        pin_ = saved_pin;
     }
 
     void attribute(const Node& node, const Node& parent)
@@ -367,8 +379,10 @@ private:
                 if (found != templates_->end())
                     shape = found->second;
             }
-            if (!shape)
-                fail(table, table.label() + " names template " + name + ", which the library does not define");
+            if (!shape) {
+                unresolved(table, name);
+                return;
+            }
         }
 
         // Take each index from the table, else from its template
@@ -406,6 +420,48 @@ private:
         }
 
         // Count the values against the index lengths
+        const Node& values = *values_of(table);
+        std::vector<std::size_t> counts = row_counts(values);
+        std::size_t count = 0;
+        for (std::size_t numbers : counts)
+            count += numbers;
+        if (count != product) {
+            std::string expected = dimension == 0 ? "a scalar table holds 1"
+                                                  : "the index lengths " + lengths + " make "
+                                                        + (product == huge ? "too many" : std::to_string(product));
+            fail(values, "values holds " + std::to_string(count) + " numbers, but " + expected);
+        }
+
+        // Check the rows, one string for each point of every axis but the last, as OpenSTA reads them
+        std::size_t rows = last == 0 ? 0 : product / last;
+        if (values.values.size() != rows)
+            fail(values, "values holds " + std::to_string(values.values.size())
+                             + (values.values.size() == 1 ? " string" : " strings") + ", but the index lengths "
+                             + (lengths.empty() ? "of a scalar table" : lengths) + " make "
+                             + std::to_string(rows) + (rows == 1 ? " row" : " rows"));
+        for (std::size_t row = 0; row < counts.size(); ++row)
+            if (counts[row] != last)
+                fail(values, "values string " + std::to_string(row + 1) + " holds " + std::to_string(counts[row])
+                                 + " numbers, but the last index has " + std::to_string(last));
+    }
+
+    // A table whose template is missing has no known dimension or axis
+    // variables, so its values cannot be counted against an index. Its own
+    // index and values strings must still be number lists, and its values
+    // must be given once.
+    void unresolved(const Node& table, const std::string& name)
+    {
+        indexes(table);
+        row_counts(*values_of(table));
+        std::string cell = cell_ ? cell_->first_name() : std::string();
+        std::string pin = pin_ ? pin_->first_name() : std::string();
+        warnings.push_back({table.location, table_place(cell, pin, table) + " names template " + name
+                                                + ", which the library does not define, so its values are not "
+                                                  "counted against an index"});
+    }
+
+    static const Node* values_of(const Node& table)
+    {
         const Node* values = nullptr;
         for (const auto& child : table.children) {
             if (child->is_group() || child->name != "values")
@@ -416,34 +472,15 @@ private:
         }
         if (!values)
             fail(table, table.label() + " has no values");
-        std::vector<std::size_t> counts = row_counts(*values);
-        std::size_t count = 0;
-        for (std::size_t numbers : counts)
-            count += numbers;
-        if (count != product) {
-            std::string expected = dimension == 0 ? "a scalar table holds 1"
-                                                  : "the index lengths " + lengths + " make "
-                                                        + (product == huge ? "too many" : std::to_string(product));
-            fail(*values, "values holds " + std::to_string(count) + " numbers, but " + expected);
-        }
-
-        // Check the rows, one string for each point of every axis but the last, as OpenSTA reads them
-        std::size_t rows = last == 0 ? 0 : product / last;
-        if (values->values.size() != rows)
-            fail(*values, "values holds " + std::to_string(values->values.size())
-                              + (values->values.size() == 1 ? " string" : " strings") + ", but the index lengths "
-                              + (lengths.empty() ? "of a scalar table" : lengths) + " make "
-                              + std::to_string(rows) + (rows == 1 ? " row" : " rows"));
-        for (std::size_t row = 0; row < counts.size(); ++row)
-            if (counts[row] != last)
-                fail(*values, "values string " + std::to_string(row + 1) + " holds " + std::to_string(counts[row])
-                                  + " numbers, but the last index has " + std::to_string(last));
+        return values;
     }
 
     std::unordered_map<std::string_view, std::vector<std::string_view>> numbers_;
     std::unordered_map<std::string_view, std::size_t> lists_;
     std::unordered_set<std::string_view> tables_;
     const Templates* templates_ = nullptr;
+    const Node* cell_ = nullptr;
+    const Node* pin_ = nullptr;
 };
 
 } // namespace
@@ -502,16 +539,23 @@ std::optional<std::size_t> count_number_list(std::string_view text, std::string_
     }
 }
 
-void validate(const Document& document)
+std::string Warning::str() const
+{
+    return location.known() ? location.str() + ": warning: " + message : "warning: " + message;
+}
+
+std::vector<Warning> validate(const Document& document)
 {
     Validator validator;
     validator.document(document);
+    return std::move(validator.warnings);
 }
 
-Document read_checked(const std::string& path)
+Document read_checked(const std::string& path, std::ostream& warnings)
 {
     Document document = read_file(path);
-    validate(document);
+    for (const auto& warning : validate(document))
+        warnings << warning.str() << "\n";
     return document;
 }
 

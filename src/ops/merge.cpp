@@ -276,16 +276,28 @@ std::size_t index_position(const Node& table, std::size_t number)
 }
 
 // Converts the slew numbers of groups taken from one library to the base
-// derate. Templates are resolved in that library.
+// derate. Templates are resolved in that library. A table whose template
+// the library does not define goes to TEMPLATE_PROBLEMS, because its axes
+// are unknown and no caller can pass over it.
 class SlewConverter {
 public:
     SlewConverter(const Node& library, double factor, const std::string& label, Tally& tally,
-                  std::vector<std::string>& problems)
-        : library_(library), factor_(factor), label_(label), tally_(tally), problems_(problems)
+                  std::vector<std::string>& problems, std::vector<std::string>& template_problems)
+        : library_(library),
+          factor_(factor),
+          label_(label),
+          tally_(tally),
+          problems_(problems),
+          template_problems_(template_problems)
     {
     }
 
-    void cell(Node& cell) { walk(cell); }
+    void cell(Node& cell)
+    {
+        cell_ = cell.first_name();
+        walk(cell);
+        cell_.clear();
+    }
 
     void waveform(Node& group) { table(group, kind_number("normalized_driver_waveform index")); }
 
@@ -293,7 +305,12 @@ private:
     void walk(Node& group)
     {
         for (auto& child : group.children) {
-            if (child->is_group()) {
+            if (child->is_group("pin") || child->is_group("bus") || child->is_group("bundle")) {
+                std::string outer = std::move(pin_);
+                pin_ = child->first_name();
+                walk(*child);
+                pin_ = std::move(outer);
+            } else if (child->is_group()) {
                 if (child->find_attribute("values"))
                     table(*child, no_kind);
                 else
@@ -313,7 +330,10 @@ private:
     {
         liberty::Table view;
         try {
-            view = liberty::read_table(library_, group);
+            view = liberty::read_table(library_, group, cell_, pin_);
+        } catch (const liberty::MissingTemplate& error) {
+            template_problems_.push_back(label_ + ": " + error.what());
+            return;
         } catch (const Error& error) {
             problems_.push_back(label_ + ": " + error.what());
             return;
@@ -374,6 +394,9 @@ private:
     const std::string& label_;
     Tally& tally_;
     std::vector<std::string>& problems_;
+    std::vector<std::string>& template_problems_;
+    std::string cell_;
+    std::string pin_;
 };
 
 unsigned direction_of(const Node& group)
@@ -629,7 +652,7 @@ private:
         Tally tally;
         if (report.factor != 1) {
             SlewConverter converter(*sources_[other].library, report.factor, sources_[other].label, tally,
-                                    problems_);
+                                    problems_, problems_);
             for (auto& cell : cells)
                 converter.cell(*cell);
             for (auto& group : groups)
@@ -913,7 +936,8 @@ private:
                 Tally tally;
                 std::vector<std::string> ignored;
                 auto copy = child->clone();
-                SlewConverter converter(*source.library, factor(other, entry.source), source.label, tally, ignored);
+                SlewConverter converter(*source.library, factor(other, entry.source), source.label, tally, ignored,
+                                        problems_);
                 if (copy->is_group("cell"))
                     converter.cell(*copy);
                 else
