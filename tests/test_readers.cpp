@@ -121,6 +121,21 @@ std::string inv_error(const std::string& path)
            "does not define, so its index is unknown";
 }
 
+// Run OpenSTA's cell report on a file, with the file's path taken out
+std::string sta_report(const std::string& path)
+{
+    progress("read " + path + " in OpenSTA");
+    std::string script = std::string(CHALK_SOURCE_DIR) + "/sta/report_cells.tcl";
+    auto run =
+        chalk::test::shell("CHALK_LIB=" + shell_word(path) + " sta -no_init -no_splash -exit " + shell_word(script));
+    EXPECT_EQ(run.status, 0) << run.output;
+    EXPECT_TRUE(contains(run.output, "read done")) << run.output;
+    std::string text = run.output;
+    for (std::size_t at = text.find(path); at != std::string::npos; at = text.find(path, at))
+        text.replace(at, path.size(), "FILE");
+    return text;
+}
+
 } // namespace
 
 // Unquoted values with parentheses
@@ -578,4 +593,90 @@ TEST(MissingTemplate, MergeConversionStopsOnTheTable)
         EXPECT_FALSE(difference) << difference->str();
         fs::remove(output);
     }
+}
+
+// OpenSTA and Yosys on the written files
+
+class ReaderCaseTools : public testing::TestWithParam<std::string> {};
+
+TEST_P(ReaderCaseTools, OpenStaReadsTheWrittenFileAsTheOriginal)
+{
+    ASSERT_EQ(chalk::test::shell("command -v sta").status, 0) << "sta is not on PATH";
+    ScratchFolder scratch;
+    std::string input = readers_case(GetParam());
+    std::string output = scratch.file(GetParam());
+    auto written = run_chalk("fmt " + shell_word(input) + " -o " + shell_word(output));
+    ASSERT_EQ(written.status, 0) << written.error;
+
+    // Compare the reports, without line numbers where fmt moved a line
+    std::string before = sta_report(input);
+    std::string after = sta_report(output);
+    std::regex line_number("FILE line [0-9]+,");
+    EXPECT_EQ(std::regex_replace(after, line_number, "FILE line N,"),
+              std::regex_replace(before, line_number, "FILE line N,"));
+    if (read_text(input) == read_text(output)) {
+        EXPECT_EQ(after, before);
+    }
+
+    // Count the warnings, which only the template cases have
+    std::size_t warnings = lines_with(before, "Warning").size();
+    progress(GetParam() + ": " + std::to_string(warnings) + " OpenSTA warnings before and "
+             + std::to_string(lines_with(after, "Warning").size()) + " after");
+    std::string name = GetParam();
+    if (name.rfind("paren_", 0) == 0 || name == "merge_base.lib") {
+        EXPECT_EQ(warnings, 0u) << before;
+    } else if (name == "cell_rise_no_template.lib") {
+        EXPECT_EQ(lines_with(after, "Warning 1253: FILE line 46, table template del_9_9 not found.").size(), 1u)
+            << after;
+    } else if (name == "constraint_no_template.lib") {
+        EXPECT_EQ(lines_with(after, "table template SETUP_HOLD not found.").size(), 4u) << after;
+    }
+}
+
+TEST_P(ReaderCaseTools, YosysReadsTheWrittenFileAsTheOriginal)
+{
+    ASSERT_EQ(chalk::test::shell("command -v yosys").status, 0) << "yosys is not on PATH";
+    ScratchFolder scratch;
+    std::string input = readers_case(GetParam());
+    std::string output = scratch.file(GetParam());
+    auto written = run_chalk("fmt " + shell_word(input) + " -o " + shell_word(output));
+    ASSERT_EQ(written.status, 0) << written.error;
+
+    auto yosys = [](const std::string& path) {
+        return chalk::test::shell("TMPDIR=/tmp yosys -q -p " + shell_word("read_liberty -lib " + path));
+    };
+    auto before = yosys(input);
+    auto after = yosys(output);
+    EXPECT_EQ(after.status, before.status) << before.output << after.output;
+    EXPECT_EQ(after.output, before.output);
+
+    // Yosys 0.69 stops at a value that starts with '!' before a parenthesis
+    if (GetParam() == "paren_negated.lib") {
+        EXPECT_NE(after.status, 0) << "Yosys reads !( now, so paren_negated.lib must move to the cases it reads";
+        EXPECT_TRUE(contains(after.output, "Syntax error in liberty file on line 14")) << after.output;
+        progress("Yosys refuses paren_negated.lib before and after, at line 14");
+    } else {
+        EXPECT_EQ(after.status, 0) << after.output;
+        progress("Yosys reads " + GetParam() + " before and after");
+    }
+}
+
+INSTANTIATE_TEST_SUITE_P(Readers, ReaderCaseTools,
+                         testing::Values("paren_functions.lib", "paren_negated.lib", "cell_rise_no_template.lib",
+                                         "constraint_no_template.lib", "unknown_template.lib", "merge_base.lib"),
+                         [](const auto& info) {
+                             std::string name = info.param.substr(0, info.param.find('.'));
+                             return name;
+                         });
+
+TEST(ReaderCaseTools, ListNamesEveryReadersCase)
+{
+    std::vector<std::string> listed = {"cell_rise_no_template.lib", "constraint_no_template.lib",
+                                       "merge_base.lib",            "paren_functions.lib",
+                                       "paren_negated.lib",         "unknown_template.lib"};
+    std::vector<std::string> found;
+    for (const auto& entry : fs::directory_iterator(case_path("readers")))
+        found.push_back(entry.path().filename().string());
+    std::sort(found.begin(), found.end());
+    EXPECT_EQ(found, listed);
 }
