@@ -85,6 +85,21 @@ joins, ``/* */`` and ``//`` comments, expressions as values
 semicolon left out at a line end or before a closing brace. Note that OpenSTA
 refuses ``//`` comments, so keep them out of files that OpenSTA must read.
 
+A simple attribute can also take an unquoted value with parentheses, such as
+``clocked_on : (CLK);``, ``function : A&(B|C);``, ``function : (A&B)';`` or
+``function : !(A&B);``. The reader keeps the text from the first parenthesis to
+the end of the value as written, joins any names before it with one space, and
+writes it back unquoted. The function parser reads it exactly as it reads the
+same text in quotes. The parentheses must balance on one line, though a
+backslash line join is allowed, and a value that leaves a parenthesis open or
+closes one too many is refused at that parenthesis. A value split over a bare
+line end inside its parentheses is refused too, although OpenSTA reads it. Note
+that Yosys 0.69 refuses an unquoted value that starts with ``!`` before a
+parenthesis (it reads ``"!(A&B)"``), so quote such a value in a file that Yosys
+must read. A trailing comma before the closing parenthesis of a complex
+attribute (``area_parameters (3.0, 5.5, );``) is refused, as OpenSTA refuses
+it.
+
 After the grammar, every command that reads a library checks what the grammar
 lets through, and stops at the first fault with its ``FILE:LINE:COLUMN``:
 
@@ -101,9 +116,8 @@ lets through, and stops at the first fault with its ``FILE:LINE:COLUMN``:
        the last, with as many numbers as the last index has (the layout
        OpenSTA reads)
    * - Template
-     - The table names a template that the library does not define (other
-       than ``scalar``), or an index that neither the table nor its template
-       gives
+     - The table names no template, or an index that neither the table nor
+       its template gives
    * - Numbers
      - An index string, a ``values`` string or an attribute that Liberty
        defines as a number (``capacitance``, ``max_transition``, ``area``,
@@ -111,6 +125,22 @@ lets through, and stops at the first fault with its ``FILE:LINE:COLUMN``:
    * - Input bytes
      - A control byte other than tab, CR, LF or form feed, a ``.gz`` file
        that is not gzip, or gzip data that ends early or fails its check
+
+A table may name a template that the library does not define, such as a
+``fall_constraint (SETUP_HOLD)`` without ``lu_table_template (SETUP_HOLD)``.
+Such a file is read and written unchanged, and every command that reads it
+prints a warning for each such table, for example::
+
+    lib.lib:46:17: warning: cell inv, pin Y, table cell_rise names template del_9_9, which the library does not define, so its values are not counted against an index
+
+The index and ``values`` strings of such a table must still be lists of
+numbers, but their count cannot be judged without the template. ``lookup`` and
+the derate conversion of ``merge`` need the table's axes, so they stop with an
+error that names the cell, pin and table, and write nothing. ``scale``
+multiplies values only and works as usual. OpenSTA 3.1.0 drops such a table
+with warning 1253, a ``cell_rise`` and a setup or hold table alike in the
+project's cases (``tests/cases/readers``), so define the template in any
+library that OpenSTA must time.
 
 A header that lacks an attribute is not a fault of the file, so a library
 without ``slew_derate_from_library`` reads and writes unchanged. It is refused
