@@ -360,8 +360,7 @@ and a fourth came from a run of ``signoff lock``. The figures in rows 21 and
      - medium
      - A lock change lands with the issue that copies it, and that issue is
        taken first. The two skewed limits files were copied unchanged
-       (``rsync -rl --exclude pending ../shared/lock/ .``) ahead of the
-       timed path.
+       from the shared lock ahead of the timed path.
      - sign-off's ``lock`` check, which passed with 0 of 6 locked files
        missing or changed in ``signoff lock`` on 2026-12-20 and passes in
        every ``signoff run`` of CI

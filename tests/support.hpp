@@ -12,6 +12,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <sstream>
 #include <string>
 
@@ -113,6 +114,18 @@ inline liberty::Document read_kit(const std::string& relative)
     progress("parsed " + std::to_string(document.library().groups("cell").size()) + " cells in "
              + std::to_string(seconds.count()) + " s");
     return document;
+}
+
+// Syntax error that ACTION throws, a failure when it throws none
+inline liberty::SyntaxError syntax_error_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const liberty::SyntaxError& error) {
+        return error;
+    }
+    ADD_FAILURE() << "no syntax error";
+    return liberty::SyntaxError({}, "none");
 }
 
 struct CommandResult {

@@ -14,6 +14,7 @@
 using namespace chalk::liberty;
 using chalk::test::case_path;
 using chalk::test::progress;
+using chalk::test::syntax_error_of;
 using chalk::test::read_text;
 using chalk::test::ScratchFolder;
 using namespace std::string_literals;
@@ -57,17 +58,6 @@ std::vector<Expected> expected_rows()
 chalk::test::CommandResult run_fmt(const std::string& input, const ScratchFolder& scratch)
 {
     return chalk::test::run_chalk("fmt '" + input + "' -o '" + scratch.file("out.lib") + "'");
-}
-
-SyntaxError syntax_error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const SyntaxError& error) {
-        return error;
-    }
-    ADD_FAILURE() << "no syntax error";
-    return SyntaxError({}, "none");
 }
 
 // Validate Liberty text, returning the message or empty when it passes

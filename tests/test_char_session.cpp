@@ -392,19 +392,26 @@ TEST(CellRunFailures, SessionErrorFailsTheCell)
 
 // The char command with arcs that fail
 
-TEST(CharCommand, FailedArcsAreListedAndLeftOut)
-{
-    namespace fs = std::filesystem;
-    ScratchFolder folder;
+namespace {
 
-    // Describe a kit of the test cells, with the netlist under the cell's own name
+// Write a kit of the test cells, with CELL's netlist under its own name and a cell list of CELL alone
+void write_small_kit(const ScratchFolder& folder, const std::string& cell)
+{
     chalk::test::write_text(folder.file("kit"), "[kit]\nname = small\nprefix = small_\nlef = " +
                                                     case_path("char_cells.lef") + "\nmodels = " +
                                                     case_path("char_models.spice") + "\n\n[tt]\nliberty = " +
                                                     case_path("char_cells.lib") + "\nsection = tt\n");
-    fs::create_directories(folder.file("netlists"));
-    fs::copy_file(case_path("char_cells.spice"), folder.file("netlists/small_ao21.spice"));
-    chalk::test::write_text(folder.file("cells.txt"), "ao21\n");
+    std::filesystem::create_directories(folder.file("netlists"));
+    std::filesystem::copy_file(case_path("char_cells.spice"), folder.file("netlists/small_" + cell + ".spice"));
+    chalk::test::write_text(folder.file("cells.txt"), cell + "\n");
+}
+
+} // namespace
+
+TEST(CharCommand, FailedArcsAreListedAndLeftOut)
+{
+    ScratchFolder folder;
+    write_small_kit(folder, "ao21");
 
     auto run = chalk::test::run_chalk("char --kit " + folder.file("kit") + " --corner tt --cells " +
                                       folder.file("cells.txt") + " --netlists " + folder.file("netlists") +
@@ -448,15 +455,8 @@ TEST(CharCommand, FailedArcsAreListedAndLeftOut)
 
 TEST(CharCommand, ScreenIsLogged)
 {
-    namespace fs = std::filesystem;
     ScratchFolder folder;
-    chalk::test::write_text(folder.file("kit"), "[kit]\nname = small\nprefix = small_\nlef = " +
-                                                    case_path("char_cells.lef") + "\nmodels = " +
-                                                    case_path("char_models.spice") + "\n\n[tt]\nliberty = " +
-                                                    case_path("char_cells.lib") + "\nsection = tt\n");
-    fs::create_directories(folder.file("netlists"));
-    fs::copy_file(case_path("char_cells.spice"), folder.file("netlists/small_ao21_strong.spice"));
-    chalk::test::write_text(folder.file("cells.txt"), "ao21_strong\n");
+    write_small_kit(folder, "ao21_strong");
 
     auto run = chalk::test::run_chalk("char --kit " + folder.file("kit") + " --corner tt --cells " +
                                       folder.file("cells.txt") + " --netlists " + folder.file("netlists") +
@@ -489,15 +489,8 @@ TEST(CharCommand, ScreenIsLogged)
 
 TEST(CharCommand, WorkerCountLeavesTheLibraryUnchanged)
 {
-    namespace fs = std::filesystem;
     ScratchFolder folder;
-    chalk::test::write_text(folder.file("kit"), "[kit]\nname = small\nprefix = small_\nlef = " +
-                                                    case_path("char_cells.lef") + "\nmodels = " +
-                                                    case_path("char_models.spice") + "\n\n[tt]\nliberty = " +
-                                                    case_path("char_cells.lib") + "\nsection = tt\n");
-    fs::create_directories(folder.file("netlists"));
-    fs::copy_file(case_path("char_cells.spice"), folder.file("netlists/small_ao21_strong.spice"));
-    chalk::test::write_text(folder.file("cells.txt"), "ao21_strong\n");
+    write_small_kit(folder, "ao21_strong");
 
     // Run the same cell with one worker and with three, each spelling of --jobs
     std::string common = "char --kit " + folder.file("kit") + " --corner tt --cells " + folder.file("cells.txt") +

@@ -12,6 +12,7 @@
 using namespace chalk::liberty;
 using chalk::test::case_path;
 using chalk::test::progress;
+using chalk::test::syntax_error_of;
 using chalk::test::read_text;
 using chalk::test::ScratchFolder;
 
@@ -28,17 +29,6 @@ void expect_same(const Document& first, const Document& second)
     EXPECT_FALSE(difference) << difference->str();
     auto comments = compare_comments(first, second);
     EXPECT_FALSE(comments) << comments->str();
-}
-
-SyntaxError syntax_error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const SyntaxError& error) {
-        return error;
-    }
-    ADD_FAILURE() << "no syntax error";
-    return SyntaxError({}, "none");
 }
 
 } // namespace

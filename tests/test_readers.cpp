@@ -15,6 +15,7 @@
 using namespace chalk::liberty;
 using chalk::test::case_path;
 using chalk::test::progress;
+using chalk::test::syntax_error_of;
 using chalk::test::read_text;
 using chalk::test::run_chalk;
 using chalk::test::ScratchFolder;
@@ -61,17 +62,6 @@ std::string table_text(const Function& function)
     for (bool level : function.truth_table())
         text += level ? '1' : '0';
     return text;
-}
-
-SyntaxError syntax_error_of(const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const SyntaxError& error) {
-        return error;
-    }
-    ADD_FAILURE() << "no syntax error";
-    return SyntaxError({}, "none");
 }
 
 std::string shell_word(const std::string& path)
