@@ -791,3 +791,67 @@ sign-off simulates the same C-only extraction that the characteriser reads.
 Only a run whose last line is ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN``
 means that everything that failed stands on ``signoff/pending``. No delay,
 slew or median check may stand there.
+
+Continuous integration
+----------------------
+
+``.ci/run`` runs ``scripts/install-packages``, refuses to start without
+ngspice, ``sta``, ``yosys``, ``signoff`` and ``$PDK_ROOT``, and calls
+``make check``. That target runs its stages in turn, prints the time of each
+as it ends and lists them all at the end. The whole run must end within 60
+minutes on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - What it runs
+     - Time
+   * - ``tool``
+     - the package check, configure and build
+     - 179 s
+   * - ``unit``
+     - ``ctest``
+     - 57 s
+   * - ``extract``
+     - ``signoff extract`` for both kits
+     - 7 s
+   * - ``sample``
+     - the CI sample of both kits, one kit a worker
+     - 305 s
+   * - ``own-checks``
+     - OpenSTA, Yosys, annotate, merge timing and ``chalk_evidence``
+     - 334 s
+   * - ``signoff``
+     - ``signoff run`` on the four configurations and the evidence after it
+     - 283 s
+
+The times are those of ``.ci/run`` at 2793383 on a fresh clone with an empty
+``HOME``, held to 2 cores with ``taskset -c 0,1`` while other work ran on the
+machine's other cores (2026-12-20, 1,166 s in all). Of the ``signoff`` stage,
+the ``faults`` check of ``signoff/hdll-sample.toml`` took 249 s in that run.
+
+The build compiles through ccache, into ``build/ccache``. Sign-off builds each
+planted fault in a copy of the project, configuring a ``build-fault`` folder
+from nothing, and that build uses the copied ``build/ccache``. ccache hashes
+paths under the source folder relative to it (``base_dir``), checks no header
+times, and runs with the locale unset, so the copy compiles only the patched
+source and ``tests/paths.cpp``, the one test source that is given the build's
+paths. The locale matters because sign-off's Python sets ``LC_CTYPE`` for its
+children where the caller set no locale. The fault builds of the run at
+2793383 compiled afresh for that reason, and a repeat of the check in the same
+clone under ``env -i`` counted every compile but the cache's own two as a miss. With the locale unset, the
+``faults`` check took 27 s on 2 cores (``signoff run signoff/hdll-sample.toml
+--only faults`` in a fresh clone of 1c56fb5 built with ``make tool``, both
+under ``env -i`` and ``taskset -c 4,5``, 2026-12-20), where the same check took
+465 s at 73e91f4 with no cache. Both faults still fail their named checks
+(``timing equivalence`` and ``value preservation``).
+
+``make libs`` reproduces the committed libraries byte for byte. The command
+in a library's header leaves out ``--jobs``, because the worker count changes
+no number. ``make libs JOBS=6`` at 58ed544 wrote full libraries that differed
+from the committed ones (written with 5 workers) in that header line alone,
+and ``make libs JOBS=3`` at 8c28005 left every committed library, sample and
+measurement file equal under ``cmp`` to what the run with 6 workers had
+committed (2026-12-20, 1,190 s). The one file that it changed was
+``reports/capacitance.md``, which names the time of its run.
