@@ -283,6 +283,44 @@ TEST(CharacteriserMeasurements, EqualTheWrittenLibrary)
     }
 }
 
+TEST(CharacteriserTiming, WhenArcsCarrySdfCondAndOtherArcsNameTheirStates)
+{
+    using chalk::characterise::ArcResult;
+    using chalk::characterise::Sense;
+    auto report = measured_report("cell_two");
+    auto& result = report.result;
+    result.spec.inputs = {{"A", 1.5e-9}, {"B", 1.5e-9}, {"C", 1.5e-9}};
+    result.slews = {1e-11, 1e-10};
+    result.loads = {1e-15, 1e-14};
+    chalk::characterise::Table table{{{1e-11, 2e-11}, {3e-11, 4e-11}}};
+
+    // An arc under its own when, and one without when over two side states
+    ArcResult with_when;
+    with_when.plan = {"Y", "A", Sense::negative, chalk::characterise::TimingType::combinational, {0}, "!B&C"};
+    ArcResult without_when;
+    without_when.plan = {"Y", "B", Sense::positive, chalk::characterise::TimingType::combinational, {0, 1}, ""};
+    without_when.held_states = {"A&!C", "A&C"};
+    for (auto* arc : {&with_when, &without_when})
+        arc->cell_rise = arc->cell_fall = arc->rise_transition = arc->fall_transition = table;
+    result.arcs = {with_when, without_when};
+
+    auto kit = liberty::read_file(case_path("kit_header.lib"));
+    auto text = liberty::write_string(chalk::characterise::build_library(kit.library(), "written", {}, {result}, 1.8));
+    progress("written timing groups:\n" + text.substr(text.find("timing")));
+    auto document = liberty::read_string(text, "written");
+    auto timings = document.library().find_group("cell", "cell_two")->find_group("pin", "Y")->groups("timing");
+    ASSERT_EQ(timings.size(), 2u);
+
+    // Read sdf_cond beside when, and the held states in the other group's first comment
+    EXPECT_EQ(timings[0]->find_attribute("sdf_cond")->values[0].text(), "B==1'b0&&C==1'b1");
+    EXPECT_EQ(timings[1]->find_attribute("sdf_cond"), nullptr);
+    ASSERT_FALSE(timings[1]->children.empty());
+    ASSERT_EQ(timings[1]->children.front()->comments.size(), 1u);
+    EXPECT_EQ(timings[1]->children.front()->comments[0].text,
+              "/* " + std::string(chalk::characterise::held_states_label) + "A&!C, A&C */");
+    EXPECT_TRUE(timings[0]->children.front()->comments.empty());
+}
+
 TEST(CharacteriserMeasurements, CommittedSampleEqualsItsLibrary)
 {
     for (const std::string kit : {"hd", "hdll"}) {

@@ -566,6 +566,22 @@ TEST(WhenText, EmptyStateFails)
     EXPECT_FALSE(error_of([] { when_text({}, {"A"}); }).empty());
 }
 
+TEST(SdfCondition, EachPinComparedWithItsLevel)
+{
+    EXPECT_EQ(sdf_condition("!A0&A1"), "A0==1'b0&&A1==1'b1");
+    EXPECT_EQ(sdf_condition("A"), "A==1'b1");
+    EXPECT_EQ(sdf_condition("!A"), "A==1'b0");
+    EXPECT_EQ(sdf_condition("A1_N&!A2_N&B2"), "A1_N==1'b1&&A2_N==1'b0&&B2==1'b1");
+}
+
+TEST(SdfCondition, AnythingButAConjunctionOfPinsFails)
+{
+    for (const char* when : {"", "A|B", "A&", "&A", "!(A&B)", "A&&B", "!!A", "A B", "1"}) {
+        progress(std::string("when '") + when + "'");
+        EXPECT_FALSE(error_of([&] { sdf_condition(when); }).empty()) << when;
+    }
+}
+
 TEST(TimingSense, Names)
 {
     EXPECT_STREQ(timing_sense_name(Sense::positive), "positive_unate");

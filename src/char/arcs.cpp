@@ -4,6 +4,7 @@
 #include "liberty/function.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <optional>
 #include <stdexcept>
@@ -203,6 +204,30 @@ std::string when_text(const State& state, const std::vector<std::string>& order)
         text += (found->second ? "" : "!") + name;
     }
     return text;
+}
+
+std::string sdf_condition(const std::string& when)
+{
+    std::string condition;
+    std::size_t start = 0;
+    while (start <= when.size()) {
+        std::size_t end = when.find('&', start);
+        if (end == std::string::npos)
+            end = when.size();
+        std::string term = when.substr(start, end - start);
+
+        // Take one pin, inverted or not
+        bool inverted = !term.empty() && term.front() == '!';
+        std::string pin = inverted ? term.substr(1) : term;
+        bool name = !pin.empty() && (std::isalpha(static_cast<unsigned char>(pin.front())) || pin.front() == '_');
+        for (char letter : pin)
+            name = name && (std::isalnum(static_cast<unsigned char>(letter)) || letter == '_');
+        if (!name)
+            throw std::runtime_error("sdf_cond: when '" + when + "' is not a conjunction of pins");
+        condition += (condition.empty() ? "" : "&&") + pin + (inverted ? "==1'b0" : "==1'b1");
+        start = end + 1;
+    }
+    return condition;
 }
 
 const char* timing_type_name(TimingType type)

@@ -27,6 +27,10 @@ const char* timing_type_name(TimingType type);
 // Liberty when string of a state, pins in the given order: "!A1_N&B1&!B2"
 std::string when_text(const State& state, const std::vector<std::string>& order);
 
+// SDF condition of a when string of single pins, for sdf_cond:
+// "!A0&A1" gives "A0==1'b0&&A1==1'b1"
+std::string sdf_condition(const std::string& when);
+
 // For a state of an enable input, level is the output's level while it is
 // driven
 struct SideState {

@@ -1016,9 +1016,13 @@ void CellRun::assemble(CellResult& result, const std::vector<std::vector<std::ve
         }
 
         std::vector<StateEdges> states;
-        for (const auto& probe : probes_)
-            if (probe.arc == arc && !probe.dropped)
+        for (const auto& probe : probes_) {
+            if (probe.arc == arc && !probe.dropped) {
                 states.push_back(edges_of(probe));
+                if (!probe.when.empty())
+                    written.held_states.push_back(probe.when);
+            }
+        }
         EdgeTables combined = slowest_states(states);
         const CombinedTable& rise = combined.rise;
         const CombinedTable& fall = combined.fall;

@@ -40,6 +40,7 @@ struct StateResult {
 // disable arc has one row over slew alone and no transition tables.
 struct ArcResult {
     ArcPlan plan;
+    std::vector<std::string> held_states;
     Table cell_rise;
     Table cell_fall;
     Table rise_transition;

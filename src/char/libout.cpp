@@ -202,11 +202,22 @@ liberty::Document build_library(const Node& kit_library, const std::string& name
 
         for (const auto& arc : cell.arcs) {
             Node& timing = output.add_group("timing");
+
+            // Name the side states under an arc without when, so that a path's ties can be checked
+            bool combinational = arc.plan.type == TimingType::combinational;
+            if (combinational && arc.plan.when.empty() && !arc.held_states.empty()) {
+                std::string states;
+                for (const auto& state : arc.held_states)
+                    states += (states.empty() ? "" : ", ") + state;
+                timing.add_comment("/* " + std::string(held_states_label) + states + " */");
+            }
             timing.add_string("related_pin", arc.plan.input);
             timing.add_word("timing_sense", timing_sense_name(arc.plan.sense));
             timing.add_word("timing_type", timing_type_name(arc.plan.type));
-            if (!arc.plan.when.empty())
+            if (!arc.plan.when.empty()) {
                 timing.add_string("when", arc.plan.when);
+                timing.add_string("sdf_cond", sdf_condition(arc.plan.when));
+            }
             bool disable = arc.plan.type == TimingType::three_state_disable;
             std::string template_name = (disable ? "disable_" : "delay_") + spec.name;
             add_table(timing, "cell_rise", template_name, arc.cell_rise, time_unit);

@@ -19,6 +19,9 @@ struct CapacitanceForm {
 };
 std::vector<CapacitanceForm> capacitance_forms(const PinCapacitance& pin);
 
+// Comment text before the side states that an arc without when holds
+constexpr const char* held_states_label = "Side states in the tables, slowest at each point: ";
+
 // Build a library with the kit's units, thresholds, derate and operating
 // conditions, and every table from the measured cells.
 liberty::Document build_library(const liberty::Node& kit_library, const std::string& name,
