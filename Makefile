@@ -10,7 +10,7 @@ LIBNAME := tt_025C_1v80
 CHALK := $(BUILD)/chalk-table
 CONFIGS := hd-sample hdll-sample hd hdll
 
-.PHONY: all packages tool unit extract sample libs own-checks signoff check bench fuzz
+.PHONY: all packages tool unit extract sample libs own-checks path path-report signoff check bench fuzz
 .PHONY: $(addprefix sample-,$(KITS)) $(addprefix full-,$(KITS))
 
 all: tool
@@ -50,6 +50,8 @@ $(addprefix full-,$(KITS)): full-%: tool extract
 	    --out $(BUILD)/char/$*/$(CORNER) --lib $(BUILD)/lib/$*/$(LIBNAME).lib
 	mkdir -p lib/$*/sample
 	cp $(BUILD)/lib/$*/$(LIBNAME).lib lib/$*/$(LIBNAME).lib
+	mkdir -p lib/$*/timing
+	$(CHALK) timing-view lib/$*/$(LIBNAME).lib -o lib/$*/timing/$(LIBNAME).lib
 
 libs:
 	$(MAKE) $(addprefix full-,$(KITS))
@@ -60,16 +62,25 @@ libs:
 	    cp $(BUILD)/char/$$kit/sample/$(CORNER)/measurements.csv tests/cases/annotate/sample_$${kit}_measurements.csv; \
 	done
 	$(CHALK) twins --cells cells/twins.txt $(foreach kit,$(KITS),--kit kits/$(kit)) --corner $(CORNER) -o reports/twins.md
+	$(MAKE) path-report
 
 # Run the project's own checks on everything written
 own-checks: tool
-	scripts/check-liberty $(foreach kit,$(KITS),$(BUILD)/lib/$(kit)/sample/$(LIBNAME).lib lib/$(kit)/sample/$(LIBNAME).lib lib/$(kit)/$(LIBNAME).lib)
-	scripts/check-yosys-map $(foreach kit,$(KITS),$(BUILD)/lib/$(kit)/sample/$(LIBNAME).lib lib/$(kit)/sample/$(LIBNAME).lib lib/$(kit)/$(LIBNAME).lib)
+	scripts/check-liberty $(foreach kit,$(KITS),$(BUILD)/lib/$(kit)/sample/$(LIBNAME).lib lib/$(kit)/sample/$(LIBNAME).lib lib/$(kit)/$(LIBNAME).lib lib/$(kit)/timing/$(LIBNAME).lib)
+	scripts/check-yosys-map $(foreach kit,$(KITS),$(BUILD)/lib/$(kit)/sample/$(LIBNAME).lib lib/$(kit)/sample/$(LIBNAME).lib lib/$(kit)/$(LIBNAME).lib lib/$(kit)/timing/$(LIBNAME).lib)
 	scripts/check-kit-sta $(CHALK)
 	scripts/check-annotate $(BUILD)
 	scripts/check-merge-timing $(CHALK)
 	$(BUILD)/chalk_evidence --gtest_filter='-*AfterSignoff*'
 	scripts/check-pending > /dev/null
+
+# Time the path of the study cells on the committed libraries of both kits, against ngspice
+path: tool extract
+	scripts/check-path $(CHALK) $(BUILD)/path
+
+# Write reports/path.md from a run of the path
+path-report: tool extract
+	scripts/check-path $(CHALK) $(BUILD)/path --report reports/path.md
 
 # Run sign-off whole on every configuration; only PASS or OPEN goes on
 signoff: tool
@@ -87,7 +98,7 @@ signoff: tool
 # Run every stage of CI in turn and print the time of each
 check:
 	@times=""; \
-	for stage in tool unit extract sample own-checks signoff; do \
+	for stage in tool unit extract sample own-checks path signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) $$stage; \
 	    seconds=$$(( $$(date +%s) - start )); \
