@@ -261,6 +261,36 @@ range variant cannot be made yet, because the kits give ``ebufn_2`` Z a single
 ``capacitance`` and no pin a range, and the sample does not measure every
 twin. Both stand on ``signoff/pending`` for each kit.
 
+Timing view of three-state outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Time a path with ``lib/KIT/timing/tt_025C_1v80.lib``, not with the library
+beside it. The libraries under ``lib/KIT/`` index the tables of a three-state
+output (``ebufn_2`` Z) by the capacitor placed on Z, which is how sign-off
+simulates them, while OpenSTA adds the driving pin's own capacitance to the
+net. Timed with the signed-off library, Z's tables would be read at the
+external load plus Z's own capacitance, about 6 fF too heavy. The timing view
+is the same library with the load index of every table under a three-state
+output raised by that pin's capacitance for the same edge, so that OpenSTA's
+total load lands on the point that was simulated::
+
+    chalk-table timing-view lib/hd/tt_025C_1v80.lib -o lib/hd/timing/tt_025C_1v80.lib
+
+``cell_rise`` and ``rise_transition`` are shifted by ``rise_capacitance``,
+the fall tables by ``fall_capacitance``, and a pin with neither is shifted by
+``capacitance``. Each shifted index is written into its table, and the
+templates are left alone. OpenSTA adds the upper end of a capacitance range
+on a max path and the lower end on a min path, and one index cannot match
+both, so in the view a three-state output keeps ``capacitance``,
+``rise_capacitance`` and ``fall_capacitance`` and loses its two ranges.
+Nothing else changes, and a library with no three-state output comes back
+equal under ``chalk-table diff``. A three-state output without capacitance is
+an error. ``make libs`` writes the view of each full library and commits it.
+
+A kit's own library already holds Z's offset in its index (hd ``ebufn_2`` A
+to Z starts at 3.2537 fF, which is 0.5 fF plus Z's 2.754 fF), so you time it
+as shipped and never write a view of it.
+
 Merging libraries
 ~~~~~~~~~~~~~~~~~
 
@@ -396,6 +426,17 @@ it; ``cell_rise`` and ``cell_fall`` may come from different states. An input
 whose sense changes with the state (the inputs of ``xnor2_1``, the select of
 ``mux2i_1``) gets one timing group for each sensitizing state, with its
 ``when`` and its own tables.
+
+Each ``when`` is written with an ``sdf_cond`` of the same state in SDF's
+syntax (``when : "!A0&A1"`` gives ``sdf_cond : "A0==1'b0&&A1==1'b1"``).
+Without it OpenSTA's ``write_sdf`` writes the ``IOPATH`` lines of a pin's
+``when`` groups with no ``COND``, and ``read_sdf`` applies the last of them to
+every arc of that pin with no warning. A group without ``when`` whose input
+has side inputs begins with a comment that lists the side states its tables
+hold, which are those that the screen kept. The timed path checks its ties
+against it::
+
+    /* Side states in the tables, slowest at each point: A1_N&!A2_N&B2, ... */
 
 .. list-table:: Blocks of a session
    :header-rows: 1
@@ -720,11 +761,10 @@ edge, its value is the larger of the two. A has no case with TE_B high,
 because Z floats there, and TE_B has no insensitive state.
 
 The tables of Z are indexed by the capacitor placed on Z, which is how
-sign-off simulates them, and every library under ``lib/`` follows that
-convention. OpenSTA adds the driving pin's own capacitance to the net, so a
-library that OpenSTA times on a path needs Z's load index shifted by Z's
-written capacitance. That shifted view comes with the timed path and is not
-written yet.
+sign-off simulates them, and every library directly under ``lib/KIT/``
+follows that convention. OpenSTA adds the driving pin's own capacitance to
+the net, so the library that OpenSTA times is the timing view under
+``lib/KIT/timing/`` (see "Timing view of three-state outputs").
 
 Checks
 ------

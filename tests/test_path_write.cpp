@@ -324,12 +324,6 @@ TEST(PathWrite, RefusesBadTiesAndNetlists)
     EXPECT_TRUE(contains(run.error, "must list A1&!A2")) << run.error;
     EXPECT_FALSE(std::filesystem::exists(folder.file("out")));
 
-    progress("the same with --accept-unlisted-state");
-    run = run_chalk(write_arguments(folder.file("o21a.txt"), path_case("cells.lib"), folder.file("out")) +
-                    " --accept-unlisted-state");
-    EXPECT_EQ(run.status, 0) << run.error;
-    EXPECT_TRUE(contains(run.error, "warning: stage u2 (nokit__o21a, entry B1)")) << run.error;
-
     progress("a netlist whose ports differ from the library's pins");
     std::filesystem::create_directory(folder.file("netlists"));
     for (const auto& entry : std::filesystem::directory_iterator(path_case("netlists")))

@@ -26,8 +26,6 @@ int run(const std::vector<std::string>& arguments)
         ("netlists", options::value<std::string>(), "folder of the extracted netlists, CELL.spice")
         ("out", options::value<std::string>(), "folder to write")
         ("corner", options::value<std::string>()->default_value("tt"), "kit corner of the models")
-        ("accept-unlisted-state",
-         "write a stage whose no-when arc has several sensitizing states and lists none, with a warning")
         ("help,h", "show this help");
     options::variables_map values;
     if (!chalk::cli::parse_command_line(arguments, visible, values))
@@ -47,11 +45,8 @@ int run(const std::vector<std::string>& arguments)
         *field = values[name].as<std::string>();
     }
     request.corner = values["corner"].as<std::string>();
-    request.accept_unlisted = values.count("accept-unlisted-state") > 0;
 
     auto result = chalk::path::write_path(request);
-    for (const auto& warning : result.warnings)
-        std::cerr << "chalk-table path-write: warning: " << warning << "\n";
     std::cout << "chalk-table path-write: rise launch at " << result.rise_launch * 1e9 << " ns, fall launch at "
               << result.fall_launch * 1e9 << " ns, stop at " << result.stop * 1e9 << " ns\n";
     for (const auto& file : result.files)

@@ -1,6 +1,7 @@
 // Tie check of the path stages
 #include "path/ties.hpp"
 
+#include "char/libout.hpp"
 #include "liberty/function.hpp"
 
 #include <algorithm>
@@ -8,7 +9,7 @@
 
 namespace chalk::path {
 
-const std::string side_states_lead = "Side states in the tables, slowest at each point:";
+const std::string side_states_lead = characterise::held_states_label;
 
 namespace {
 

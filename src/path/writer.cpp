@@ -67,7 +67,6 @@ struct Design {
     std::vector<PathPin> pins;
     std::map<std::string, std::vector<std::string>> ports;
     std::map<std::string, std::vector<SupplyPin>> supplies;
-    std::vector<std::string> warnings;
     double path_delay = 0;
 };
 
@@ -216,13 +215,7 @@ Design read_design(const WriteRequest& request)
     for (std::size_t index = 0; index < design.path.stages.size(); ++index) {
         const Stage& stage = design.path.stages[index];
         StageCell cell = stage_cell(library, design.kit.prefix, stage, index);
-        try {
-            entry_arc(cell, stage);
-        } catch (const UnlistedState& error) {
-            if (!request.accept_unlisted)
-                throw;
-            design.warnings.push_back(error.what());
-        }
+        entry_arc(cell, stage);
         design.cells.push_back(cell);
     }
     design.pins = path_pins(design.path, design.cells);
@@ -458,7 +451,6 @@ WriteResult write_path(const WriteRequest& request)
 {
     Design design = read_design(request);
     WriteResult result;
-    result.warnings = design.warnings;
 
     // Compose every file before the folder is touched
     std::vector<std::pair<std::string, std::string>> files = {

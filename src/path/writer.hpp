@@ -23,12 +23,10 @@ struct WriteRequest {
     std::string corner = "tt";
 
     // Write a stage whose ties sensitize a no-when arc that lists no states
-    bool accept_unlisted = false;
 };
 
 struct WriteResult {
     std::vector<std::string> files;
-    std::vector<std::string> warnings;
     double rise_launch = 0;
     double fall_launch = 0;
     double stop = 0;
