@@ -469,6 +469,8 @@ LaunchJudgement judge_launch(const JudgeRequest& request, Edge launch)
     std::string last = pin_name(path.stages.size() - 1, path.stages.back().output);
     result.opensta_path_ns = arrival(*request.opensta, last);
     result.ngspice_path_ns = arrival(*request.ngspice, last);
+    if (request.kit_opensta)
+        result.kit_path_ns = arrival(*request.kit_opensta, last);
     require_nonzero(result.ngspice_path_ns, request.ngspice->file + ": the path delay");
 
     // Compare the SDF run with the SPEF run at every pin
@@ -553,26 +555,19 @@ std::string judgement_section(const JudgeRequest& request, const Judgement& judg
         text += "\n";
     }
 
-    // List the inputs
-    text += "\n" + table_line({"Input", "File", "Generator"}) + table_rule(3);
-    text += table_line({"Path", code(request.path->file), "-"});
-    text += table_line({"Timing view", code(request.library_file), "-"});
-    auto source = [&](const std::string& name, const PinTable& table) {
-        text += table_line({name, code(table.file), table.generator.empty() ? "-" : table.generator});
-    };
-    source("OpenSTA with SPEF", *request.opensta);
-    source("OpenSTA with SDF", *request.sdf);
-    source("ngspice", *request.ngspice);
-    if (request.kit_opensta)
-        source("OpenSTA on the kit library", *request.kit_opensta);
-
     // Tabulate each launch and give its path delay
     for (const auto& launch : judgement.launches) {
         text += "\n### " + launch_title(launch.launch) + "\n\n";
         text += stage_table(launch, request.kit_opensta != nullptr);
         text += "\nThe path delay is " + picoseconds(launch.opensta_path_ns) + " ps from OpenSTA and " +
                 picoseconds(launch.ngspice_path_ns) + " ps from ngspice, an error of " + percent(launch.path_error()) +
-                " %, " + path_result(launch) + ".\n";
+                " %, " + path_result(launch) + ".";
+        if (launch.kit_path_ns) {
+            double error = (*launch.kit_path_ns - launch.ngspice_path_ns) / launch.ngspice_path_ns;
+            text += " The kit's own library, timed as shipped, gives " + picoseconds(*launch.kit_path_ns) + " ps (" +
+                    percent(error) + " %).";
+        }
+        text += "\n";
     }
 
     // Give the worst SDF difference

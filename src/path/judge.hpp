@@ -85,6 +85,7 @@ struct LaunchJudgement {
     std::vector<StageFigures> stages;
     double opensta_path_ns = 0;
     double ngspice_path_ns = 0;
+    std::optional<double> kit_path_ns;
     double sdf_worst_ns = 0;
     std::string sdf_worst_pin;
     std::vector<SlewFinding> slew_findings;

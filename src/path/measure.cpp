@@ -70,7 +70,7 @@ std::string find_prefix(const liberty::Node& library, const PathFile& path)
     return *prefixes.begin();
 }
 
-std::vector<PinRow> read_pin_rows(const std::string& log, const std::vector<PathPin>& pins, double derate)
+std::vector<MeasuredPin> read_pin_rows(const std::string& log, const std::vector<PathPin>& pins, double derate)
 {
     std::ifstream in(log);
     if (!in)
@@ -106,7 +106,7 @@ std::vector<PinRow> read_pin_rows(const std::string& log, const std::vector<Path
         }
     }
 
-    std::vector<PinRow> rows;
+    std::vector<MeasuredPin> rows;
     for (const auto& launch : launches) {
         auto span = windows.find(launch);
         if (span == windows.end())
@@ -150,7 +150,7 @@ std::vector<PinRow> read_pin_rows(const std::string& log, const std::vector<Path
     return rows;
 }
 
-std::string pin_table_text(const std::vector<PinRow>& rows, const std::string& generator)
+std::string pin_table_text(const std::vector<MeasuredPin>& rows, const std::string& generator)
 {
     std::string text = "# " + generator + "\n# pin LAUNCH PIN EDGE ARRIVAL_NS SLEW_NS\n";
     char buffer[256];

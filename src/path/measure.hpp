@@ -49,7 +49,7 @@ std::string measure_name(const std::string& launch, std::size_t pin, const std::
 // Kit prefix that names every stage's cell in the library, found by suffix
 std::string find_prefix(const liberty::Node& library, const PathFile& path);
 
-struct PinRow {
+struct MeasuredPin {
     std::string launch;
     std::string pin;
     std::string edge;
@@ -59,9 +59,9 @@ struct PinRow {
 
 // Turn ngspice's printout of the path deck into rows, one for each launch
 // and pin. DERATE is the library's slew_derate_from_library.
-std::vector<PinRow> read_pin_rows(const std::string& log, const std::vector<PathPin>& pins, double derate);
+std::vector<MeasuredPin> read_pin_rows(const std::string& log, const std::vector<PathPin>& pins, double derate);
 
 // Pin table text, first line naming its generator
-std::string pin_table_text(const std::vector<PinRow>& rows, const std::string& generator);
+std::string pin_table_text(const std::vector<MeasuredPin>& rows, const std::string& generator);
 
 }  // namespace chalk::path
