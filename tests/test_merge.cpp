@@ -23,6 +23,7 @@ using chalk::test::shell;
 using chalk::test::Shell;
 using chalk::test::read_text;
 using chalk::test::ScratchFolder;
+using chalk::test::lines_of;
 
 namespace {
 
@@ -141,16 +142,6 @@ const Node& table(const Node& library, const std::string& cell, const std::strin
                   const std::string& kind)
 {
     return chalk::liberty::find_table(chalk::liberty::find_arc(library, cell, pin, related), kind);
-}
-
-std::vector<std::string> lines_of(const std::string& text)
-{
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    std::string line;
-    while (std::getline(in, line))
-        lines.push_back(line);
-    return lines;
 }
 
 bool has_line(const std::string& text, const std::string& wanted)

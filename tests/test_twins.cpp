@@ -16,6 +16,7 @@ using chalk::test::case_path;
 using chalk::test::progress;
 using chalk::test::read_text;
 using chalk::test::ScratchFolder;
+using chalk::test::lines_of;
 
 namespace {
 
@@ -29,16 +30,6 @@ std::string twins_case(const std::string& name)
 std::string kit_file(const std::string& name)
 {
     return std::string(CHALK_SOURCE_DIR) + "/kits/" + name;
-}
-
-std::vector<std::string> lines_of(const std::string& text)
-{
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    std::string line;
-    while (std::getline(in, line))
-        lines.push_back(line);
-    return lines;
 }
 
 bool has_line(const std::string& text, const std::string& wanted)

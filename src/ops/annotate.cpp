@@ -44,23 +44,6 @@ std::vector<Node*> pins_of(Node& cell)
     return pins;
 }
 
-// Groups that may carry pin capacitance, in file order: pins, and buses and
-// bundles followed by their pins
-std::vector<Node*> carriers_of(Node& cell)
-{
-    std::vector<Node*> carriers;
-    for (auto& child : cell.children) {
-        if (child->is_group("pin"))
-            carriers.push_back(child.get());
-        if (child->is_group("bus") || child->is_group("bundle")) {
-            carriers.push_back(child.get());
-            for (auto* pin : child->groups("pin"))
-                carriers.push_back(pin);
-        }
-    }
-    return carriers;
-}
-
 Node& find_pin(Node& cell, const Measurement& measurement)
 {
     for (Node* pin : pins_of(cell)) {
@@ -125,14 +108,29 @@ bool set_attribute(Node& pin, const Measurement& measurement, double scale)
     return false;
 }
 
-// Drop the capacitance attributes outside KEEP. Comments in front of a
-// dropped attribute move to the node after it, so none is lost.
-std::size_t remove_others(Node& pin, const std::vector<std::string>& keep)
+} // namespace
+
+std::vector<Node*> carriers_of(Node& cell)
+{
+    std::vector<Node*> carriers;
+    for (auto& child : cell.children) {
+        if (child->is_group("pin"))
+            carriers.push_back(child.get());
+        if (child->is_group("bus") || child->is_group("bundle")) {
+            carriers.push_back(child.get());
+            for (auto* pin : child->groups("pin"))
+                carriers.push_back(pin);
+        }
+    }
+    return carriers;
+}
+
+std::size_t remove_others(Node& carrier, const std::vector<std::string>& keep)
 {
     std::size_t removed = 0;
     std::vector<liberty::Comment> waiting;
     std::vector<std::unique_ptr<Node>> kept;
-    for (auto& child : pin.children) {
+    for (auto& child : carrier.children) {
         bool drop = is_capacitance_node(*child) && std::find(keep.begin(), keep.end(), child->name) == keep.end();
         if (drop) {
             waiting.insert(waiting.end(), std::make_move_iterator(child->comments.begin()),
@@ -147,13 +145,11 @@ std::size_t remove_others(Node& pin, const std::vector<std::string>& keep)
         }
         kept.push_back(std::move(child));
     }
-    pin.trailing_comments.insert(pin.trailing_comments.begin(), std::make_move_iterator(waiting.begin()),
+    carrier.trailing_comments.insert(carrier.trailing_comments.begin(), std::make_move_iterator(waiting.begin()),
                                  std::make_move_iterator(waiting.end()));
-    pin.children = std::move(kept);
+    carrier.children = std::move(kept);
     return removed;
 }
-
-} // namespace
 
 Form parse_form(const std::string& text)
 {

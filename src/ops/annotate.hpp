@@ -20,6 +20,15 @@ const char* form_name(Form form);
 // Attributes that make up a form, empty for every
 std::vector<std::string> form_attributes(Form form);
 
+// Groups that may carry pin capacitance, in file order: pins, and buses and
+// bundles followed by their pins
+std::vector<liberty::Node*> carriers_of(liberty::Node& cell);
+
+// Drop the capacitance attributes of CARRIER outside KEEP and return their
+// count. Comments in front of a dropped attribute move to the node after
+// it, so none is lost.
+std::size_t remove_others(liberty::Node& carrier, const std::vector<std::string>& keep);
+
 struct AnnotateCounts {
     std::size_t replaced = 0;
     std::size_t added = 0;
