@@ -22,9 +22,11 @@ std::vector<Command>& registry()
 void print_commands(std::ostream& out)
 {
     out << "usage: chalk-table COMMAND [OPTIONS]\n\ncommands:\n";
+    std::size_t width = 0;
     for (const auto& command : commands())
-        out << "  " << command.name << std::string(command.name.size() < 10 ? 10 - command.name.size() : 1, ' ')
-            << command.summary << "\n";
+        width = std::max(width, command.name.size());
+    for (const auto& command : commands())
+        out << "  " << command.name << std::string(width + 2 - command.name.size(), ' ') << command.summary << "\n";
 }
 
 int run_command(const Command& command, const std::vector<std::string>& arguments)
