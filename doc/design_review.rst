@@ -182,13 +182,18 @@ these failing cases are the reviewer's own.
        indexed by the capacitor on ``ebufn_2`` Z are read 2.754 fF too heavy
        on the path.
      - high
-     - The libraries under ``lib/`` keep sign-off's convention (tables indexed
-       by the capacitor on Z), and the user guide says so. The view with Z's
-       load index shifted for OpenSTA is not built yet and comes with the
-       timed path.
+     - The libraries under ``lib/KIT/`` keep sign-off's convention (tables
+       indexed by the capacitor on Z). ``chalk-table timing-view`` writes
+       ``lib/KIT/timing/tt_025C_1v80.lib`` beside each, with the load index of
+       every table under a three-state output raised by that pin's own
+       capacitance for the same edge, and OpenSTA times the path on it. The
+       user guide says which file to time with.
      - ``Evidence.OutputCapacitanceFromPrintedCharge`` and
        ``Evidence.OutputCapacitanceAgainstRcCharge`` for Z's written value;
-       ``chalk:R9:timed-path`` for the shifted view
+       ``TimingView`` unit tests; ``TimingViewSta`` (``report_dcalc`` of
+       ``ebufn_2`` in both kits' views against the signed-off table at the
+       external capacitor alone); ``scripts/check-path``, which refuses a
+       committed view that differs from a fresh one
    * - 11
      - One TE_B transient carried both the enable and the disable edge, so the
        disable's pull resistor slowed the enable past sign-off's 5 %; and the
@@ -226,10 +231,13 @@ these failing cases are the reviewer's own.
        holds times the stage against another state (hdll ``a2bb2o_1`` at
        A1_N with B2 low, 83.8 ps faster than its table).
      - medium
-     - Not built yet: each stage enters at a single-state or ``when`` arc, its
-       side inputs tied to exactly the state its table holds, and the path
-       file states each tie with a test against the table.
-     - ``chalk:R9:timed-path``
+     - Each stage of ``cells/path.txt`` enters at a ``when`` arc or at an arc
+       whose group lists the side states its tables hold (a comment that the
+       characteriser writes), and its side inputs are tied to exactly such a
+       state. ``path-write`` refuses any other tie.
+     - ``TieCheck`` unit tests, among them
+       ``TieCheck.CommittedLibrariesHoldThePathTies``, which reads every tie
+       of the path against both committed libraries
 
 Review of the timed path, the study and the job list
 ----------------------------------------------------
@@ -274,32 +282,50 @@ the reviewers' own.
        disables (``xnor2_1`` B to Y with A tied high: 258 ps where the enabled
        arc gives 122 ps), and the next stage comes out slow.
      - medium
-     - Not built yet: the stage report names each stage whose slew in
-       OpenSTA differs from the enabled arc's table by more than 5 %.
-     - ``chalk:R9:timed-path``
+     - No table can correct it. ``reports/path.md`` gives OpenSTA's and
+       ngspice's slew at every stage output, names each stage whose slew in
+       OpenSTA differs from the enabled arc's by more than 5 %, with the
+       effect on the next stage, and the user guide states the behaviour.
+     - ``PathJudge.SlewFlagAtFivePercentOfTheEnabledArc``,
+       ``PathJudge.SlewEffectAgainstAHandCalculation``,
+       ``PathSta.PrintsEveryPinAndArcOfBothLaunches``; the run of
+       ``scripts/check-path`` in CI
    * - 17
      - The written libraries have no ``sdf_cond``, so the SDF round trip
        applies one ``when`` arc's delay to both.
      - high
-     - Not built yet: the writer puts ``sdf_cond`` beside every ``when``,
-       with the SDF of the timed path.
-     - ``chalk:R11:spef-sdf``
+     - The characteriser writes ``sdf_cond`` beside every ``when``, and
+       OpenSTA writes the path's SDF with 6 digits in ns. The read-back
+       arrivals must agree within 0.1 ps at every stage pin.
+     - ``SdfCondition`` and
+       ``CharacteriserTiming.WhenArcsCarrySdfCondAndOtherArcsNameTheirStates``;
+       ``PathSta.SdfRoundTripAgreesWithSdfCond`` and
+       ``PathSta.SdfRoundTripMovesArrivalsWithoutSdfCond``;
+       ``PathJudge.SdfRoundTripAtTheTenthOfAPicosecond``; the run of
+       ``scripts/check-path`` in CI
    * - 18
      - A timing view shifted by the rise and fall values is read with the
        range ends that OpenSTA adds on max and min paths.
      - high
-     - Not built yet: the view keeps no range on a three-state output, and
-       ``report_dcalc`` is compared with the unshifted table at the external
-       capacitor alone.
-     - ``chalk:R9:timed-path``
+     - The view keeps ``capacitance``, ``rise_capacitance`` and
+       ``fall_capacitance`` on a three-state output and drops its ranges, and
+       the shift uses the rise and fall values, which OpenSTA ranks first
+       among those.
+     - ``TimingView.ShiftsEachEdgeByItsOwnCapacitance``;
+       ``TimingViewSta.HdEbufnTimesAsSignedOff`` and
+       ``TimingViewSta.HdllEbufnTimesAsSignedOff`` (both edges, min and max,
+       within 0.1 %); ``TimingViewSta.UnshiftedHdCopyIsCaught``
    * - 19
      - The kit's own library already holds Z's offset in its index, so a
        shift or an annotation of Z moves the stage ten times the study's
        effect.
      - high
-     - Not built yet: the kit's library is timed as shipped, and ``annotate``
-       changes input pins only in the study.
-     - ``chalk:R9:timed-path``
+     - The kit's library is timed as shipped on the path, never through a
+       timing view. That ``annotate`` changes input pins only, with a
+       ``report_dcalc`` of the annotated kit library, comes with the study,
+       which is not built yet.
+     - ``scripts/check-path`` (the kit library's column of
+       ``reports/path.md``); the study for ``annotate``
    * - 20
      - ``collect`` could not equal ``char --jobs`` byte for byte, and a whole
        kit was refused over one failed job.

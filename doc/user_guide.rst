@@ -291,6 +291,11 @@ A kit's own library already holds Z's offset in its index (hd ``ebufn_2`` A
 to Z starts at 3.2537 fF, which is 0.5 fF plus Z's 2.754 fF), so you time it
 as shipped and never write a view of it.
 
+The view keeps ``max_capacitance`` as signed off, which bounds the external
+load. OpenSTA checks it against the net's total load with Z's own
+capacitance in it, so a three-state output is flagged about 6 fF before the
+signed-off limit is reached.
+
 Merging libraries
 ~~~~~~~~~~~~~~~~~
 
@@ -765,6 +770,139 @@ sign-off simulates them, and every library directly under ``lib/KIT/``
 follows that convention. OpenSTA adds the driving pin's own capacitance to
 the net, so the library that OpenSTA times is the timing view under
 ``lib/KIT/timing/`` (see "Timing view of three-state outputs").
+
+Timed path
+----------
+
+The six study cells are timed in series, as a user would time them, and the
+same circuit is simulated in ngspice on the extracted netlists. The path is
+described once, in ``cells/path.txt``, and every other file is written from
+it for each kit.
+
+.. list-table:: The path of ``cells/path.txt``
+   :header-rows: 1
+
+   * - Stage
+     - Cell
+     - Entry pin
+     - Ties
+     - Net to the next stage
+   * - u1
+     - ``inv_8``
+     - A
+     - none
+     - 200 Ω, 6 fF
+   * - u2
+     - ``a2bb2o_1``
+     - B1
+     - A1_N=1, A2_N=1, B2=1
+     - 300 Ω, 5 fF
+   * - u3
+     - ``mux2i_1``
+     - S
+     - A0=0, A1=1
+     - 250 Ω, 4 fF
+   * - u4
+     - ``xnor2_1``
+     - B
+     - A=1
+     - 300 Ω, 5 fF
+   * - u5
+     - ``o211a_1``
+     - A1
+     - A2=0, B1=1, C1=1
+     - 400 Ω, 6 fF
+   * - u6
+     - ``ebufn_2``
+     - A
+     - TE_B=0
+     - 8 fF on ``path_out``
+
+``path_in`` is driven with a slew of 0.1 ns in the library's terms. Each net
+is one resistor with half its capacitance at either end. A line of the path
+file is ``input_slew_ns``, ``output_load_ff`` or ``stage`` with the cell
+(without the kit's prefix), the entry pin, the output, the ties as
+``PIN=0,PIN=1`` (or ``-``) and the net's resistance in Ω and capacitance in fF
+(two dashes on the last stage).
+
+A tie that sensitizes a stage but differs from the state its table holds
+times the stage against another state (hdll ``a2bb2o_1`` at A1_N with B2 low
+is 83.8 ps faster than its table), so every tie must be exactly a state that
+the entry arc's table holds. For a ``when`` group that is its ``when``. For a
+group without ``when`` it is one of the side states that the comment at the
+top of the group lists, or the one sensitizing state when the input has only
+one. ``chalk-table path-write`` refuses any other tie, a side input left
+untied and a tie that turns a three-state output off.
+
+.. list-table:: Files that ``path-write`` writes for one kit
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``path.v``
+     - Module ``path``, instances u1 to u6, nets n1 to n5, ties as ``1'b0``
+       and ``1'b1``
+   * - ``path.sdc``
+     - A virtual clock, zero input and output delays, the input slew and the
+       output load, in the library's units
+   * - ``path.spef``
+     - Nets n1 to n5, each with its resistor and a capacitor at either pin
+   * - ``path.cir``
+     - The same instances on the extracted netlists, with the same RC, the
+       ties on the supplies, a rising and then a falling launch at
+       ``path_in`` (a straight ramp, stretched by the derate as in the
+       characteriser) and a ``meas`` of every threshold crossing at every
+       stage pin
+
+``scripts/check-path`` (``make path``, a stage of CI) runs the whole path for
+both kits side by side. For each kit it checks that the committed timing
+view is the one that ``chalk-table timing-view`` writes from the committed
+library, writes the files above, runs ngspice with one thread and reads the
+crossings with ``chalk-table path-measure``. OpenSTA then runs
+``sta/path.tcl`` three times: on the timing view with the SPEF, writing SDF
+with 6 digits in ns; on the view with that SDF read back instead of the SPEF;
+and on the kit's own library as shipped, with the SPEF. Every OpenSTA command
+runs under a check that stops the script at any ``Warning`` or ``Error``.
+``chalk-table path-judge`` compares the runs and writes each kit's section of
+the report.
+
+.. list-table:: What fails the path
+   :header-rows: 1
+
+   * - Check
+     - Limit
+   * - Path delay from OpenSTA on the timing view against ngspice, each launch
+       and kit
+     - 10 %
+   * - Arrival at every stage pin after the SDF round trip against the SPEF
+       run
+     - 0.1 ps
+   * - A warning or error from OpenSTA, a missing arrival, a missing or
+       failed ngspice measurement, a line that no reader knows
+     - none allowed
+   * - ``reports/path.md`` against the run, but for the line that names the
+       commit and date
+     - equal
+
+``make path-report`` writes ``reports/path.md`` from a run, and ``make libs``
+ends with it. Each kit's section gives, for each launch, every stage's delay
+and output slew from OpenSTA beside ngspice, the delay of the net after it,
+and the delay that the kit's own library gives for the same stage.
+
+OpenSTA 3.1.0 takes a pin's slew as the worst over every arc into it,
+including a ``when`` arc that a tie constant disables. ``report_edges`` shows
+such an arc as disabled by a constant, and ``report_slews`` still carries its
+slew, and ``set_case_analysis`` does not change it. On this path ``xnor2_1``
+B to Y with A tied high gets the slew of the ``!A`` arc. No table can correct
+it. The report names every stage whose slew in OpenSTA differs by more than
+5 % from the slew that OpenSTA's delay calculator gives for the arc that the
+ties enable, and it gives the effect on the next stage: that stage's delay
+looked up in its table at both slews.
+
+``write_sdf`` writes a ``COND`` for an arc only from its ``sdf_cond``. The
+SDF test reads the path back from the committed library with and without
+``sdf_cond``, and without it the arrival at ``xnor2_1`` Y moves by 28 ps (hd)
+and 38 ps (hdll) with no warning.
 
 Checks
 ------
