@@ -226,4 +226,20 @@ private:
     std::filesystem::path path_;
 };
 
+// Copy of the files that scripts/check-path reads, so that a test can spoil
+// one of them; the extracted netlists are linked, not copied
+inline void copy_path_project(const std::filesystem::path& to)
+{
+    namespace fs = std::filesystem;
+    fs::path from = CHALK_SOURCE_DIR;
+    for (const char* file : {"scripts/check-path", "sta/path.tcl", "cells/path.txt", "kits/hd", "kits/hdll",
+                             "lib/hd/tt_025C_1v80.lib", "lib/hd/timing/tt_025C_1v80.lib",
+                             "lib/hdll/tt_025C_1v80.lib", "lib/hdll/timing/tt_025C_1v80.lib", "reports/path.md"}) {
+        fs::create_directories((to / file).parent_path());
+        fs::copy_file(from / file, to / file);
+    }
+    fs::create_directories(to / "build");
+    fs::create_directory_symlink(from / "build" / "extracted", to / "build" / "extracted");
+}
+
 } // namespace chalk::test

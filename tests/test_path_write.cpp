@@ -230,6 +230,20 @@ TEST(TieCheck, CommittedLibrariesHoldThePathTies)
                 ADD_FAILURE() << kit << ": " << error.what();
             }
         }
+
+        // Refuse ties in which no table of the entry pin holds the stage
+        const std::vector<std::pair<std::size_t, std::vector<path::Tie>>> wrong = {
+            {1, {{"A1_N", false}, {"A2_N", false}, {"B2", true}}},
+            {2, {{"A0", true}, {"A1", true}}},
+            {4, {{"A2", true}, {"B1", true}, {"C1", true}}},
+            {5, {{"TE_B", true}}},
+        };
+        for (const auto& [index, ties] : wrong) {
+            auto stage = file.stages[index];
+            stage.ties = ties;
+            progress(kit + " " + stage.cell + " " + stage.entry + " ties " + path::ties_text(ties) + " must fail");
+            EXPECT_THROW(path::check_stage(document.library(), prefix, stage, index), path::TieError);
+        }
     }
 }
 

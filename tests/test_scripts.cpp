@@ -112,3 +112,63 @@ TEST(CharWall, FailsOnMissingOrGarbledInput)
     EXPECT_EQ(run_script("char-wall", "--judge tests/cases/no_such_runs.log 10 2"), 1);
     EXPECT_EQ(run_script("char-wall", "--judge"), 2);
 }
+
+// The timed path's own refusals, each before any simulation
+
+namespace {
+
+chalk::test::Shell check_path(const chalk::test::ScratchFolder& project, const std::string& arguments)
+{
+    return chalk::test::shell("'" + project.file("scripts/check-path") + "' " + arguments);
+}
+
+std::string chalk_and_out(const chalk::test::ScratchFolder& project)
+{
+    return "'" + std::string(CHALK_TABLE_BINARY) + "' '" + project.file("out") + "'";
+}
+
+} // namespace
+
+TEST(CheckPath, RefusesBadArguments)
+{
+    chalk::test::ScratchFolder project;
+    chalk::test::copy_path_project(project.path());
+    EXPECT_EQ(check_path(project, "").status, 2);
+    EXPECT_EQ(check_path(project, "'" + std::string(CHALK_TABLE_BINARY) + "'").status, 2);
+    EXPECT_EQ(check_path(project, chalk_and_out(project) + " --record x").status, 2);
+    auto missing = check_path(project, "'" + project.file("no-chalk-table") + "' '" + project.file("out") + "'");
+    EXPECT_EQ(missing.status, 1) << missing.output;
+}
+
+TEST(CheckPath, RefusesAMissingPathFile)
+{
+    chalk::test::ScratchFolder project;
+    chalk::test::copy_path_project(project.path());
+    std::filesystem::remove(project.file("cells/path.txt"));
+    auto run = check_path(project, chalk_and_out(project));
+    EXPECT_EQ(run.status, 1) << run.output;
+    EXPECT_NE(run.output.find("no path file"), std::string::npos) << run.output;
+}
+
+TEST(CheckPath, RefusesAViewThatIsNotTheLibrarysOwn)
+{
+    chalk::test::ScratchFolder project;
+    chalk::test::copy_path_project(project.path());
+
+    // Put one load index of ebufn_2 back at the signed-off value
+    std::string view = project.file("lib/hdll/timing/tt_025C_1v80.lib");
+    std::string text = chalk::test::read_text(view);
+    std::string marker = "index_2(\"";
+    auto cell = text.find("cell (\"sky130_fd_sc_hdll__ebufn_2\")");
+    ASSERT_NE(cell, std::string::npos);
+    auto index = text.find(marker, cell);
+    ASSERT_NE(index, std::string::npos);
+    auto start = index + marker.size();
+    auto comma = text.find(',', start);
+    text.replace(start, comma - start, "0.0005");
+    chalk::test::write_text(view, text);
+
+    auto run = check_path(project, chalk_and_out(project));
+    EXPECT_EQ(run.status, 1) << run.output;
+    EXPECT_NE(run.output.find("is not the view of lib/hdll/tt_025C_1v80.lib"), std::string::npos) << run.output;
+}
