@@ -291,6 +291,13 @@ A kit's own library already holds Z's offset in its index (hd ``ebufn_2`` A
 to Z starts at 3.2537 fF, which is 0.5 fF plus Z's 2.754 fF), so you time it
 as shipped and never write a view of it.
 
+``TimingViewSta`` times ``ebufn_2`` from A, with a 0.1 ns slew and 8 fF on Z,
+through each kit's view with ``report_dcalc``, for both edges and for min and
+max analysis. Each delay and slew must equal the signed-off table looked up
+at 8 fF alone within 0.1 %, and in its run of 2026-12-20 all agreed to better
+than 0.00001 %. The same test on an unshifted copy of the hd library gave
+delays 25.1 % (rise) and 11.2 % (fall) too slow.
+
 The view keeps ``max_capacitance`` as signed off, which bounds the external
 load. OpenSTA checks it against the net's total load with Z's own
 capacitance in it, so a three-state output is flagged about 6 fF before the
@@ -889,6 +896,50 @@ ends with it. Each kit's section gives, for each launch, every stage's delay
 and output slew from OpenSTA beside ngspice, the delay of the net after it,
 and the delay that the kit's own library gives for the same stage.
 
+.. list-table:: Path delay, ``make path-report`` at ea6c26d (2026-12-20)
+   :header-rows: 1
+
+   * - Kit
+     - Launch
+     - OpenSTA (ps)
+     - ngspice (ps)
+     - Error
+     - Kit library, as shipped
+   * - hd
+     - rise
+     - 1221.2
+     - 1210.8
+     - +0.86 %
+     - -4.65 %
+   * - hd
+     - fall
+     - 955.3
+     - 978.0
+     - -2.31 %
+     - -5.05 %
+   * - hdll
+     - rise
+     - 1374.0
+     - 1355.2
+     - +1.39 %
+     - -6.53 %
+   * - hdll
+     - fall
+     - 1065.9
+     - 1092.3
+     - -2.42 %
+     - -7.56 %
+
+The stages show where the remaining error lies. The largest is ``o211a_1``
+on the rising launch, +22.1 ps (hd) and +27.0 ps (hdll), and it comes from the
+slew that OpenSTA carries out of ``xnor2_1`` (see below), which alone makes
+that stage 25.4 ps and 30.5 ps slower. Next is ``xnor2_1`` on the falling
+launch, -12.8 ps (hd) and -17.3 ps (hdll), where the slew that reaches it from
+``mux2i_1`` is 11.9 % and 12.7 % faster in OpenSTA than in ngspice. Every
+other stage lies within 7 ps. ``ebufn_2`` is 7.0 and 4.4 ps fast on hd. Timed
+with the signed-off library instead of the view, the same scripts gave it
+40.4 and 18.5 ps slow and the hd rising path 4.78 % slow (2026-12-20).
+
 OpenSTA 3.1.0 takes a pin's slew as the worst over every arc into it,
 including a ``when`` arc that a tie constant disables. ``report_edges`` shows
 such an arc as disabled by a constant, and ``report_slews`` still carries its
@@ -899,10 +950,22 @@ it. The report names every stage whose slew in OpenSTA differs by more than
 ties enable, and it gives the effect on the next stage: that stage's delay
 looked up in its table at both slews.
 
-``write_sdf`` writes a ``COND`` for an arc only from its ``sdf_cond``. The
-SDF test reads the path back from the committed library with and without
-``sdf_cond``, and without it the arrival at ``xnor2_1`` Y moves by 28 ps (hd)
-and 38 ps (hdll) with no warning.
+``write_sdf`` writes a ``COND`` for an arc only from its ``sdf_cond``.
+``PathSta.SdfRoundTripMovesArrivalsWithoutSdfCond`` reads the path back from
+a copy of the committed library without ``sdf_cond``, and in its run of
+2026-12-20 the arrivals moved by up to 28.0 ps (hd) and 38.2 ps (hdll) with no
+warning. With ``sdf_cond`` the worst difference was 0.0014 ps.
+
+One figure of the path is checked by hand, because sign-off simulates no
+wire. ``PathSta.WireDelayIsTheElmoreDelayOfItsNet`` compares OpenSTA's delay
+on every net with R (C/2 + C\ :sub:`pin`), from the path file's R and C and the
+load pin's capacitance as OpenSTA takes it (the upper end of the pin's range
+for its edge, on a max path). OpenSTA's ``dmp_ceff_elmore`` calculator reduces
+such a net to a pi model, which is exact for one resistor, and delays the
+load by the Elmore delay behind the driver's waveform. The test allows 5 % or
+0.1 ps, whichever is larger, and a factor of 2 in R or C fails it. In its run
+of 2026-12-20 OpenSTA lay 0.04 to 0.28 % under the hand figure (hd n2 rising:
+1.956 ps against 1.960 ps).
 
 Checks
 ------
@@ -941,6 +1004,11 @@ Checks
        characteriser included. ``CHALK_EVIDENCE_BUILD`` names another build
        folder to read. ``reports/capacitance.md`` must name no miss and the
        sha256 of both committed full libraries.
+   * - ``scripts/check-path BUILD/chalk-table OUT``
+     - A path delay more than 10 % from ngspice, an SDF arrival more than
+       0.1 ps from the SPEF run, any OpenSTA warning or error, a missing or
+       failed measurement, a committed timing view that differs from a fresh
+       one, or ``reports/path.md`` differing from the run
    * - ``scripts/check-pending``
      - A missing or garbled pending list, or an accuracy gate on it
 
