@@ -956,7 +956,7 @@ a copy of the committed library without ``sdf_cond``, and in its run of
 2026-12-20 the arrivals moved by up to 28.0 ps (hd) and 38.2 ps (hdll) with no
 warning. With ``sdf_cond`` the worst difference was 0.0014 ps.
 
-One figure of the path is checked by hand, because sign-off simulates no
+One figure of the path is compared with a closed-form figure, because sign-off simulates no
 wire. ``PathSta.WireDelayIsTheElmoreDelayOfItsNet`` compares OpenSTA's delay
 on every net with R (C/2 + C\ :sub:`pin`), from the path file's R and C and the
 load pin's capacitance as OpenSTA takes it (the upper end of the pin's range

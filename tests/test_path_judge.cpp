@@ -357,7 +357,7 @@ TEST(PathJudge, SlewEffectAgainstAHandCalculation)
         ASSERT_EQ(findings.size(), 1u);
         ASSERT_TRUE(findings[0].effect.has_value());
         const auto& effect = *findings[0].effect;
-        progress("effect " + std::to_string(effect.effect_ns() * 1000) + " ps, by hand " +
+        progress("effect " + std::to_string(effect.effect_ns() * 1000) + " ps, from the worked figures " +
                  std::to_string((point.at_opensta_ns - point.at_arc_ns) * 1000) + " ps");
         EXPECT_EQ(effect.instance, "u2");
         EXPECT_EQ(effect.when, "A1&!A0");

@@ -196,7 +196,7 @@ TEST(TimingView, GarbledOrMissingInputFails)
     EXPECT_EQ(scratch.entries(), 0u);
 }
 
-// Hand-checked shift
+// Shift against figures worked out in the test
 
 TEST(TimingView, ShiftsEachEdgeByItsOwnCapacitance)
 {
@@ -289,7 +289,7 @@ TEST(TimingView, ShiftsEachEdgeByItsOwnCapacitance)
     auto inverter = liberty::compare(source.library().group("cell", "tv_inv"), library.group("cell", "tv_inv"));
     EXPECT_FALSE(inverter) << inverter->str();
 
-    // Make the expected view from the source by hand and compare every entry
+    // Edit the source into the expected view here and compare every entry
     progress("nothing else differs");
     auto& expected = source.library();
     auto& ebufn = expected.group("cell", "tv_ebufn").group("pin", "Z");
