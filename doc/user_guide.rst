@@ -956,16 +956,16 @@ a copy of the committed library without ``sdf_cond``, and in its run of
 2026-12-20 the arrivals moved by up to 28.0 ps (hd) and 38.2 ps (hdll) with no
 warning. With ``sdf_cond`` the worst difference was 0.0014 ps.
 
-One figure of the path is compared with a closed-form figure, because sign-off simulates no
-wire. ``PathSta.WireDelayIsTheElmoreDelayOfItsNet`` compares OpenSTA's delay
-on every net with R (C/2 + C\ :sub:`pin`), from the path file's R and C and the
-load pin's capacitance as OpenSTA takes it (the upper end of the pin's range
-for its edge, on a max path). OpenSTA's ``dmp_ceff_elmore`` calculator reduces
-such a net to a pi model, which is exact for one resistor, and delays the
-load by the Elmore delay behind the driver's waveform. The test allows 5 % or
-0.1 ps, whichever is larger, and a factor of 2 in R or C fails it. In its run
-of 2026-12-20 OpenSTA lay 0.04 to 0.28 % under the hand figure (hd n2 rising:
-1.956 ps against 1.960 ps).
+Sign-off simulates no wire, so one figure of the path is compared with a
+closed-form one. ``PathSta.WireDelayIsTheElmoreDelayOfItsNet`` compares
+OpenSTA's delay on every net with R (C/2 + C\ :sub:`pin`), from the path
+file's R and C and the load pin's capacitance as OpenSTA takes it (the upper
+end of the pin's range for its edge, on a max path). OpenSTA's
+``dmp_ceff_elmore`` calculator reduces such a net to a pi model, which is
+exact for one resistor, and delays the load by the Elmore delay behind the
+driver's waveform. The test allows 5 % or 0.1 ps, whichever is larger, and a
+factor of 2 in R or C fails it. In its run of 2026-12-20 OpenSTA lay 0.04 to
+0.28 % under the formula (hd n2 rising: 1.956 ps against 1.960 ps).
 
 Checks
 ------
