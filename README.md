@@ -6,11 +6,11 @@ The characteriser answers one question: how much static timing gains when input 
 
 ## Commands
 
-Build the tool, extract the netlists, characterise every listed cell of both kits at tt and write `lib/hd/tt_025C_1v80.lib` and `lib/hdll/tt_025C_1v80.lib`:
+Build the tool, extract the netlists, characterise every listed cell of both kits at tt and write `lib/hd/tt_025C_1v80.lib` and `lib/hdll/tt_025C_1v80.lib`, their timing views under `lib/KIT/timing/` (the files to time with in OpenSTA) and `reports/path.md`:
 
     make libs
 
-Run the tests (the CI sample is characterised afresh, then the unit tests, the own checks and sign-off run):
+Run the tests (the CI sample is characterised afresh, then the unit tests, the own checks, the timed path and sign-off run):
 
     make check
 
