@@ -1055,27 +1055,32 @@ minutes on 2 cores.
      - Time
    * - ``tool``
      - the package check, configure and build
-     - 179 s
+     - 204 s
    * - ``unit``
      - ``ctest``
-     - 57 s
+     - 50 s
    * - ``extract``
      - ``signoff extract`` for both kits
-     - 7 s
+     - 5 s
    * - ``sample``
      - the CI sample of both kits, one kit a worker
-     - 305 s
+     - 224 s
    * - ``own-checks``
      - OpenSTA, Yosys, annotate, merge timing and ``chalk_evidence``
-     - 334 s
+     - 333 s
+   * - ``path``
+     - ``scripts/check-path`` on the committed libraries of both kits
+     - 28 s
    * - ``signoff``
      - ``signoff run`` on the four configurations and the evidence after it
-     - 283 s
+     - 57 s
 
-The times are those of ``.ci/run`` at 2793383 on a fresh clone with an empty
+The times are those of ``.ci/run`` at d3b30a5 on a fresh clone with an empty
 ``HOME``, held to 2 cores with ``taskset -c 0,1`` while other work ran on the
-machine's other cores (2026-12-20, 1,166 s in all). Of the ``signoff`` stage,
-the ``faults`` check of ``signoff/hdll-sample.toml`` took 249 s in that run.
+machine's other cores (2026-12-20, 901 s in all). Of the ``signoff`` stage,
+the ``faults`` check of ``signoff/hdll-sample.toml`` took 21 s in that run.
+Of ``own-checks``, ``CheckPathRun.ReportThatDiffersFromTheRunFails`` runs the
+whole path once more on a copy of the project, 19 s of it.
 
 The build compiles through ccache, into ``build/ccache``. Sign-off builds each
 planted fault in a copy of the project, configuring a ``build-fault`` folder
