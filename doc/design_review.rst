@@ -489,3 +489,33 @@ Own findings
        does, and the user guide says so.
      - Sign-off's ``arcs`` check of ``ebufn_2`` in both full libraries and
        samples
+   * - 11
+     - The path writer and the path judge each declared a ``PinRow`` in
+       ``chalk::path`` with other members. Both built and passed their tests
+       apart, and linked into one library they broke the one-definition rule,
+       which no compiler or linker reports.
+     - high
+     - The writer's row is ``MeasuredPin``, and the judge's reader is the one
+       reader of pin tables.
+     - ``PathMeasure`` and ``PathJudge`` unit tests in one binary
+   * - 12
+     - The committed libraries named no side states under an arc without
+       ``when``, so a path tie at ``a2bb2o_1`` B1, whose function gives three
+       sensitizing states, could not be checked against the table, and the
+       first path writer carried an option to write such a stage anyway.
+     - high
+     - The characteriser names the side states its tables hold in a comment
+       at the top of each such group, the libraries were written again, and
+       the option was taken out, so a tie that the library does not name is
+       always refused.
+     - ``CharacteriserTiming.WhenArcsCarrySdfCondAndOtherArcsNameTheirStates``
+       and ``TieCheck.CommittedLibrariesHoldThePathTies``
+   * - 13
+     - The timing view keeps ``max_capacitance``, which bounds the external
+       load, while OpenSTA checks it against the load with Z's own
+       capacitance in it. At 135 fF external the hd view was reported over
+       its 138.155 fF limit (141.361 fF, an OpenSTA probe of 2026-12-20).
+     - low
+     - None: the view changes the load index and the ranges only. The user
+       guide states the early flag.
+     - The user guide, "Timing view of three-state outputs"
