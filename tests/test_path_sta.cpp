@@ -1,78 +1,44 @@
 // Timed path through OpenSTA
 #include "liberty/reader.hpp"
 #include "path/path_file.hpp"
+#include "path/pin_table.hpp"
 #include "support.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <map>
 #include <set>
 #include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
 
+using chalk::path::Edge;
+using chalk::path::edge_name;
 using chalk::test::progress;
 using chalk::test::ScratchFolder;
 using chalk::test::shell;
 
 namespace {
 
-const std::vector<std::string> launches = {"rise", "fall"};
+const std::vector<Edge> launches = {Edge::rise, Edge::fall};
 
 const std::vector<std::string> path_pins = {"path_in", "u1/A", "u1/Y", "u2/B1", "u2/X", "u3/S", "u3/Y",
                                             "u4/B",    "u4/Y", "u5/A1", "u5/X", "u6/A", "u6/Z"};
 
-struct PinPoint {
-    std::string launch;
-    std::string pin;
-    std::string edge;
-    double arrival_ns = 0;
-    double slew_ns = 0;
-};
+using PinPoint = chalk::path::PinRow;
+using Arc = chalk::path::ArcRow;
 
-struct Arc {
-    std::string launch;
-    std::string instance;
-    std::string from;
-    std::string to;
-    std::string edge;
-    std::string when;
-    double in_slew_ns = 0;
-    double load_pf = 0;
-    double delay_ns = 0;
-    double slew_ns = 0;
-};
-
-struct Wire {
-    std::string launch;
-    std::string net;
-    std::string driver;
-    std::string load;
-    double delay_ns = 0;
-    double resistance_ohm = 0;
-    double capacitance_ff = 0;
-    double pin_pf = 0;
-};
-
+// One run of the script, its records read by the judge's own reader
 struct PathRun {
     int status = -1;
     std::string output;
-    std::vector<PinPoint> pins;
-    std::vector<Arc> arcs;
-    std::vector<Wire> wires;
+    chalk::path::PinTable table;
+    std::string refused;
     std::vector<std::string> complaints;
-    std::vector<std::string> unparsed;
     bool done = false;
 
-    const PinPoint* pin(const std::string& launch, const std::string& name) const
-    {
-        for (const auto& point : pins)
-            if (point.launch == launch && point.pin == name)
-                return &point;
-        return nullptr;
-    }
+    const PinPoint* pin(Edge launch, const std::string& name) const { return table.find(launch, name); }
 };
 
 using Settings = std::vector<std::pair<std::string, std::string>>;
@@ -97,29 +63,7 @@ bool sta_on_path()
     return shell("command -v sta").status == 0;
 }
 
-std::vector<std::string> fields_of(const std::string& line)
-{
-    std::istringstream in(line);
-    std::vector<std::string> fields;
-    std::string field;
-    while (in >> field)
-        fields.push_back(field);
-    return fields;
-}
-
-// Whole field as a number, false for anything else
-bool number(const std::string& text, double& value)
-{
-    try {
-        std::size_t used = 0;
-        value = std::stod(text, &used);
-        return used == text.size() && std::isfinite(value);
-    } catch (const std::exception&) {
-        return false;
-    }
-}
-
-// Sort the script's lines into records, keeping any record line that does not parse
+// Read the records with the pin-table reader, keeping its refusal
 void parse(PathRun& run)
 {
     std::istringstream lines(run.output);
@@ -127,50 +71,16 @@ void parse(PathRun& run)
     while (std::getline(lines, line)) {
         if (line.rfind("Warning", 0) == 0 || line.rfind("Error", 0) == 0)
             run.complaints.push_back(line);
-        if (line == "path done") {
-            run.done = true;
-            continue;
-        }
-        auto fields = fields_of(line);
-        if (fields.empty())
-            continue;
-        bool parsed = true;
-        if (fields[0] == "pin") {
-            PinPoint point;
-            parsed = fields.size() == 6 && number(fields[4], point.arrival_ns) && number(fields[5], point.slew_ns);
-            if (parsed) {
-                point.launch = fields[1];
-                point.pin = fields[2];
-                point.edge = fields[3];
-                run.pins.push_back(point);
-            }
-        } else if (fields[0] == "arc") {
-            Arc arc;
-            parsed = fields.size() == 11 && number(fields[7], arc.in_slew_ns) && number(fields[8], arc.load_pf) &&
-                     number(fields[9], arc.delay_ns) && number(fields[10], arc.slew_ns);
-            if (parsed) {
-                arc.launch = fields[1];
-                arc.instance = fields[2];
-                arc.from = fields[3];
-                arc.to = fields[4];
-                arc.edge = fields[5];
-                arc.when = fields[6];
-                run.arcs.push_back(arc);
-            }
-        } else if (fields[0] == "wire") {
-            Wire wire;
-            parsed = fields.size() == 9 && number(fields[5], wire.delay_ns) && number(fields[6], wire.resistance_ohm) &&
-                     number(fields[7], wire.capacitance_ff) && number(fields[8], wire.pin_pf);
-            if (parsed) {
-                wire.launch = fields[1];
-                wire.net = fields[2];
-                wire.driver = fields[3];
-                wire.load = fields[4];
-                run.wires.push_back(wire);
-            }
-        }
-        if (!parsed)
-            run.unparsed.push_back(line);
+        run.done = run.done || line == "path done";
+    }
+
+    ScratchFolder scratch;
+    std::string file = scratch.file("sta.txt");
+    chalk::test::write_text(file, run.output);
+    try {
+        run.table = chalk::path::read_pin_table(file, chalk::path::Producer::opensta);
+    } catch (const chalk::path::PathError& error) {
+        run.refused = error.what();
     }
 }
 
@@ -186,8 +96,9 @@ PathRun run_path(const Settings& settings)
     run.status = result.status;
     run.output = result.output;
     parse(run);
-    progress("exit " + std::to_string(run.status) + ", " + std::to_string(run.pins.size()) + " pin, " +
-             std::to_string(run.arcs.size()) + " arc and " + std::to_string(run.wires.size()) + " wire lines, " +
+    progress("exit " + std::to_string(run.status) + ", " + std::to_string(run.table.pins.size()) + " pin, " +
+             std::to_string(run.table.arcs.size()) + " arc and " + std::to_string(run.table.wires.size()) +
+             " wire lines, " +
              std::to_string(run.complaints.size()) + " complaints" + (run.done ? "" : ", no end marker"));
     return run;
 }
@@ -197,7 +108,7 @@ void expect_clean(const PathRun& run)
 {
     EXPECT_EQ(run.status, 0) << run.output;
     EXPECT_TRUE(run.complaints.empty()) << run.output;
-    EXPECT_TRUE(run.unparsed.empty()) << "unparsed: " << (run.unparsed.empty() ? "" : run.unparsed.front());
+    EXPECT_TRUE(run.refused.empty()) << run.refused;
     EXPECT_TRUE(run.done) << run.output;
 }
 
@@ -311,7 +222,7 @@ RoundTrip round_trip(const Kit& kit, const std::string& library, const ScratchFo
             if (moved_ps > trip.worst_ps) {
                 trip.worst_ps = moved_ps;
                 char text[160];
-                std::snprintf(text, sizeof text, "%s launch %s (%.6f ns, then %.6f ns)", launch.c_str(), name.c_str(),
+                std::snprintf(text, sizeof text, "%s launch %s (%.6f ns, then %.6f ns)", edge_name(launch), name.c_str(),
                               before->arrival_ns, after->arrival_ns);
                 trip.worst_place = text;
             }
@@ -342,15 +253,15 @@ TEST_P(PathSta, PrintsEveryPinAndArcOfBothLaunches)
     for (const auto& launch : launches) {
         // Check the points, in path order
         std::vector<const PinPoint*> points;
-        for (const auto& point : run.pins)
+        for (const auto& point : run.table.pins)
             if (point.launch == launch)
                 points.push_back(&point);
-        ASSERT_EQ(points.size(), path_pins.size()) << launch << "\n" << run.output;
+        ASSERT_EQ(points.size(), path_pins.size()) << edge_name(launch) << "\n" << run.output;
         for (std::size_t index = 0; index < points.size(); ++index) {
-            EXPECT_EQ(points[index]->pin, path_pins[index]) << launch;
-            EXPECT_TRUE(points[index]->edge == "rise" || points[index]->edge == "fall") << points[index]->edge;
+            EXPECT_EQ(points[index]->pin, path_pins[index]) << edge_name(launch);
             if (index > 0) {
-                EXPECT_GE(points[index]->arrival_ns, points[index - 1]->arrival_ns) << launch << " " << path_pins[index];
+                EXPECT_GE(points[index]->arrival_ns, points[index - 1]->arrival_ns)
+                    << edge_name(launch) << " " << path_pins[index];
             }
         }
         EXPECT_EQ(points.front()->edge, launch);
@@ -366,10 +277,10 @@ TEST_P(PathSta, PrintsEveryPinAndArcOfBothLaunches)
             ASSERT_TRUE(entry && output) << instance;
 
             std::vector<const Arc*> arcs;
-            for (const auto& arc : run.arcs)
+            for (const auto& arc : run.table.arcs)
                 if (arc.launch == launch && arc.instance == instance)
                     arcs.push_back(&arc);
-            ASSERT_FALSE(arcs.empty()) << launch << " " << instance;
+            ASSERT_FALSE(arcs.empty()) << edge_name(launch) << " " << instance;
 
             double worst_slew = 0;
             bool path_delay_found = false;
@@ -382,25 +293,26 @@ TEST_P(PathSta, PrintsEveryPinAndArcOfBothLaunches)
                 EXPECT_GT(arc->delay_ns, 0.0);
                 EXPECT_GT(arc->slew_ns, 0.0);
                 worst_slew = std::max(worst_slew, arc->slew_ns);
-                if (std::fabs(arc->delay_ns - stage_delay) < 1e-6 && std::fabs(arc->in_slew_ns - entry->slew_ns) < 1e-6)
+                if (std::fabs(arc->delay_ns - stage_delay) < 1e-6 && std::fabs(arc->input_slew_ns - entry->slew_ns) < 1e-6)
                     path_delay_found = true;
             }
-            EXPECT_TRUE(path_delay_found) << launch << " " << instance << ": no arc gives the stage delay " << stage_delay;
-            EXPECT_NEAR(worst_slew, output->slew_ns, 1e-6) << launch << " " << instance;
+            EXPECT_TRUE(path_delay_found) << edge_name(launch) << " " << instance << ": no arc gives the stage delay "
+                                          << stage_delay;
+            EXPECT_NEAR(worst_slew, output->slew_ns, 1e-6) << edge_name(launch) << " " << instance;
         }
 
         // Require both when arcs of the xnor2_1 and mux2i_1 stages
         std::set<std::string> xnor_whens;
         std::set<std::string> mux_whens;
-        for (const auto& arc : run.arcs) {
+        for (const auto& arc : run.table.arcs) {
             if (arc.launch == launch && arc.instance == "u4")
                 xnor_whens.insert(arc.when);
             if (arc.launch == launch && arc.instance == "u3")
                 mux_whens.insert(arc.when);
         }
-        EXPECT_EQ(xnor_whens, (std::set<std::string>{"A", "!A"})) << launch;
-        EXPECT_EQ(mux_whens, (std::set<std::string>{"!A0&A1", "A0&!A1"})) << launch;
-        progress(kit.name + " " + launch + " launch: arrival at path_out " +
+        EXPECT_EQ(xnor_whens, (std::set<std::string>{"A", "!A"})) << edge_name(launch);
+        EXPECT_EQ(mux_whens, (std::set<std::string>{"!A0&A1", "A0&!A1"})) << edge_name(launch);
+        progress(kit.name + " " + edge_name(launch) + " launch: arrival at path_out " +
                  std::to_string(run.pin(launch, "u6/Z")->arrival_ns) + " ns");
     }
 }
@@ -442,7 +354,7 @@ TEST_P(PathSta, SdfRoundTripMovesArrivalsWithoutSdfCond)
         ASSERT_TRUE(before && after);
         char text[160];
         std::snprintf(text, sizeof text, "%s %s launch u4/Y: %.6f ns with the SPEF, %.6f ns from the SDF",
-                      kit.name.c_str(), launch.c_str(), before->arrival_ns, after->arrival_ns);
+                      kit.name.c_str(), edge_name(launch), before->arrival_ns, after->arrival_ns);
         progress(text);
     }
 }
@@ -464,7 +376,7 @@ TEST_P(PathSta, WireDelayIsTheElmoreDelayOfItsNet)
     auto document = chalk::liberty::read_file(kit.library());
 
     std::size_t checked = 0;
-    for (const auto& wire : run.wires) {
+    for (const auto& wire : run.table.wires) {
         std::size_t index = 0;
         while (index + 1 < stages.size() && chalk::path::net_name(index) != wire.net)
             ++index;
@@ -499,20 +411,20 @@ TEST_P(PathSta, WireDelayIsTheElmoreDelayOfItsNet)
         for (const auto& [form, value] : forms)
             if (std::fabs(value - wire.pin_pf) < 1e-8)
                 matched += (matched.empty() ? "" : ", ") + form;
-        std::string expected = load->edge + "_capacitance_range upper";
+        std::string expected = std::string(edge_name(load->edge)) + "_capacitance_range upper";
         EXPECT_NE(matched.find(expected), std::string::npos)
-            << wire.net << " " << wire.launch << ": OpenSTA's pin capacitance " << wire.pin_pf << " pF matches '"
+            << wire.net << " " << edge_name(wire.launch) << ": OpenSTA's pin capacitance " << wire.pin_pf << " pF matches '"
             << matched << "', not " << expected;
 
-        double hand_ns = net.resistance_ohm * (net.capacitance_ff / 2 * 1e-15 + wire.pin_pf * 1e-12) * 1e9;
-        double bound_ns = std::max(0.05 * hand_ns, 1e-4);
-        EXPECT_NEAR(wire.delay_ns, hand_ns, bound_ns) << wire.net << " " << wire.launch;
+        double elmore_ns = net.resistance_ohm * (net.capacitance_ff / 2 * 1e-15 + wire.pin_pf * 1e-12) * 1e9;
+        double bound_ns = std::max(0.05 * elmore_ns, 1e-4);
+        EXPECT_NEAR(wire.delay_ns, elmore_ns, bound_ns) << wire.net << " " << edge_name(wire.launch);
 
         char text[240];
         std::snprintf(text, sizeof text,
                       "%s %s %s: OpenSTA %.6f ps, Elmore %.6f ps (%+.2f %%), pin %.6f fF as %s", kit.name.c_str(),
-                      wire.launch.c_str(), wire.net.c_str(), wire.delay_ns * 1000, hand_ns * 1000,
-                      (wire.delay_ns / hand_ns - 1) * 100, wire.pin_pf * 1000, matched.c_str());
+                      edge_name(wire.launch), wire.net.c_str(), wire.delay_ns * 1000, elmore_ns * 1000,
+                      (wire.delay_ns / elmore_ns - 1) * 100, wire.pin_pf * 1000, matched.c_str());
         progress(text);
         ++checked;
     }
