@@ -1,6 +1,7 @@
 // Evidence for figures that sign-off does not simulate again
 #include "char/arcs.hpp"
 #include "char/checks.hpp"
+#include "char/grid.hpp"
 #include "char/jobs.hpp"
 #include "char/kit.hpp"
 #include "char/template.hpp"
@@ -1053,6 +1054,18 @@ size_t middle(size_t count)
     return count / 2;
 }
 
+// Slew of the pin values and of max_capacitance: the middle of the geometric grid from the
+// first slew to the last, which slews added between grid points leave in place
+size_t middle_slew(const std::vector<double>& slews)
+{
+    auto base = characterise::geometric(slews.front(), slews.back(), characterise::slew_count);
+    double wanted = base[middle(base.size())];
+    for (size_t index = 0; index < slews.size(); ++index)
+        if (std::fabs(slews[index] - wanted) <= digits_fraction * wanted)
+            return index;
+    throw std::runtime_error("no slew of the grid lies at the middle of its geometric grid, " + show(wanted) + " ns");
+}
+
 // Disable as the project defines it: a source holds the output this fraction of the swing off
 // the rail it is driven to, and the disable ends when the driver's current into it has fallen
 // to off_fraction of its value before the edge. The driver gets disable_tail after the ramp.
@@ -1679,7 +1692,7 @@ TEST_P(Evidence, PinCapacitanceFromSlowestState)
     for (const auto& cell : characterised_cells(kit.name)) {
         auto slews = library.slews(cell);
         auto loads = library.loads(cell);
-        size_t slew = middle(slews.size());
+        size_t slew = middle_slew(slews);
         size_t load = middle(loads.size());
         for (const auto& pin : library.pins(cell, "input")) {
             auto timings = library.timings(cell, pin);
@@ -1745,7 +1758,7 @@ TEST_P(Evidence, EnableCapacitanceFromLargerState)
         auto arcs = characterise::enumerate_arcs(kit.document->library().group("cell", cell));
         auto slews = library.slews(cell);
         auto loads = library.loads(cell);
-        double slew = slews[middle(slews.size())];
+        double slew = slews[middle_slew(slews)];
         double load = loads[middle(loads.size())];
         for (const auto& states : arcs.pins) {
             if (!states.enable)
@@ -1833,7 +1846,7 @@ TEST_P(Evidence, MaxCapacitanceAgainstDirectRun)
     Library library(characterised_library(kit.name));
     std::string cell = kit.cell("inv_8");
     auto slews = library.slews(cell);
-    double slew = slews[middle(slews.size())];
+    double slew = slews[middle_slew(slews)];
     double load = library.pin(cell, "Y", "max_capacitance");
     double limit = library.pin(cell, "Y", "max_transition");
 
@@ -2944,6 +2957,494 @@ TEST_P(Evidence, TableHoldsTheSlowestState)
     }
 }
 
+// Bound of a delay or transition table against ngspice, in ns: 5 % or 2 ps, whichever is larger
+constexpr double table_fraction = 0.05;
+constexpr double table_floor = 0.002;
+
+// One output edge of an arc at one point between grid points: the table's interpolated values
+// and the direct runs of every state that the arc holds
+struct BetweenPoint {
+    std::string what;
+    double table_delay = 0;
+    double table_transition = 0;
+    std::vector<characterise::Named> delays;
+    std::vector<characterise::Named> transitions;
+};
+
+struct BetweenVerdict {
+    std::string slowest;
+    characterise::Pair delay;
+    characterise::Pair transition;
+};
+
+// Hold the table to the slowest state's delay and to that state's transition, as the characteriser
+// writes them. A missing, repeated or unnamed state fails.
+BetweenVerdict judge_between(const BetweenPoint& point)
+{
+    if (point.delays.size() != point.transitions.size())
+        throw std::invalid_argument(point.what + ": " + std::to_string(point.delays.size()) + " delays and " +
+                                    std::to_string(point.transitions.size()) + " transitions");
+    if (!std::isfinite(point.table_delay) || !std::isfinite(point.table_transition))
+        throw std::invalid_argument(point.what + ": the table gives no number");
+    BetweenVerdict verdict;
+    verdict.slowest = extreme_named(point.delays, true);
+    std::string first = verdict.slowest.substr(0, verdict.slowest.find(" = "));
+    extreme_named(point.transitions, true);
+    verdict.delay = {point.what, point.table_delay, named_value(point.delays, first)};
+    verdict.transition = {point.what, point.table_transition, named_value(point.transitions, first)};
+    return verdict;
+}
+
+bool table_misses(const characterise::Pair& pair)
+{
+    return std::fabs(pair.measured - pair.reference) > allowed_error(pair.reference, table_fraction, table_floor);
+}
+
+TEST(BetweenPoints, DelayJustPastTheBoundFails)
+{
+    // Allow 2 ps on a 30 ps delay, and 5 % of 100 ps
+    BetweenPoint point{"inv fall", 0.030, 0.050, {{"", 0.032}}, {{"", 0.050}}};
+    point.table_delay = 0.032 - 0.001999;
+    EXPECT_FALSE(table_misses(judge_between(point).delay));
+    point.table_delay = 0.032 - 0.002001;
+    EXPECT_TRUE(table_misses(judge_between(point).delay));
+    point.delays = {{"", 0.100}};
+    point.table_delay = 0.100 + 0.004999;
+    EXPECT_FALSE(table_misses(judge_between(point).delay));
+    point.table_delay = 0.100 + 0.005001;
+    EXPECT_TRUE(table_misses(judge_between(point).delay));
+}
+
+TEST(BetweenPoints, TransitionJustPastTheBoundFails)
+{
+    BetweenPoint point{"inv rise", 0.030, 0.2 * 1.04999, {{"", 0.030}}, {{"", 0.2}}};
+    EXPECT_FALSE(table_misses(judge_between(point).transition));
+    point.table_transition = 0.2 * 0.94999;
+    EXPECT_TRUE(table_misses(judge_between(point).transition));
+}
+
+TEST(BetweenPoints, SlowestStateInEitherOrder)
+{
+    // Take the slower state's delay and its own transition, whichever comes first
+    BetweenPoint point{"nand2 A fall", 0.050, 0.080, {{"B", 0.050}, {"!B", 0.040}}, {{"B", 0.080}, {"!B", 0.120}}};
+    auto verdict = judge_between(point);
+    EXPECT_EQ(verdict.slowest, "B");
+    EXPECT_EQ(verdict.delay.reference, 0.050);
+    EXPECT_EQ(verdict.transition.reference, 0.080);
+    std::swap(point.delays[0], point.delays[1]);
+    std::swap(point.transitions[0], point.transitions[1]);
+    verdict = judge_between(point);
+    EXPECT_EQ(verdict.slowest, "B");
+    EXPECT_EQ(verdict.transition.reference, 0.080);
+    EXPECT_FALSE(table_misses(verdict.transition));
+
+    // Give the faster state's transition to the table, which must miss
+    point.table_transition = 0.120;
+    EXPECT_TRUE(table_misses(judge_between(point).transition));
+}
+
+TEST(BetweenPoints, MissingOrGarbledValueFails)
+{
+    BetweenPoint point{"nand2 A fall", 0.050, 0.080, {{"B", 0.050}, {"!B", 0.040}}, {{"B", 0.080}}};
+    EXPECT_THROW(judge_between(point), std::invalid_argument);
+    point.transitions = {{"B", 0.080}, {"B", 0.120}};
+    EXPECT_THROW(judge_between(point), std::invalid_argument);
+    point.transitions = {{"B", 0.080}, {"!B", NAN}};
+    EXPECT_THROW(judge_between(point), std::invalid_argument);
+    point.transitions = {{"B", 0.080}, {"!B", 0.120}};
+    point.delays = {{"B", NAN}, {"!B", 0.040}};
+    EXPECT_THROW(judge_between(point), std::invalid_argument);
+    point.delays = {};
+    point.transitions = {};
+    EXPECT_THROW(judge_between(point), std::invalid_argument);
+    point.delays = {{"B", 0.050}};
+    point.transitions = {{"B", 0.080}};
+    point.table_delay = NAN;
+    EXPECT_THROW(judge_between(point), std::invalid_argument);
+}
+
+// One state of one combinational arc of a cell, an instance of the cell's bench
+struct ArcState {
+    std::string pin;
+    std::string when;
+    std::string state;
+    characterise::State sides;
+    bool negative = false;
+    std::string name;
+};
+
+// A point of the bench: slew in ns, load in pF, and whether it lies on the grid
+struct BenchPoint {
+    double slew_ns = 0;
+    double load_pf = 0;
+    bool on_grid = false;
+};
+
+// Measured delay and transition of each output edge of one instance at one point, in ns
+struct EdgeTimes {
+    double delay[2] = {0, 0};
+    double transition[2] = {0, 0};
+};
+
+// Longest time step of the bench. The characteriser's step of a hundredth of the window put the
+// crossings of hdll nand2_1 at a 1.05 ns slew 0.2 to 0.3 ps early, and 5 ps brings them within
+// 0.03 ps of a 0.5 ps step.
+constexpr double bench_step = 5e-12;
+
+// One ngspice session a cell: every state of every combinational arc side by side on one ramp,
+// each output on its own load, stepped through the points by alter. The windows are the
+// characteriser's own, sized from the library's tables.
+class BetweenDeck {
+public:
+    BetweenDeck(const Kit& kit, const Library& library, Bench bench, std::vector<ArcState> states,
+                std::vector<BenchPoint> points)
+        : kit_(kit), library_(library), bench_(std::move(bench)), states_(std::move(states)),
+          points_(std::move(points))
+    {
+    }
+
+    const std::string& cell() const { return bench_.cell; }
+    size_t runs() const { return states_.size() * points_.size(); }
+
+    void write(const std::string& folder) const
+    {
+        std::string instances;
+        for (const auto& state : states_) {
+            std::string nets;
+            for (const auto& port : bench_.ports) {
+                auto side = state.sides.find(port);
+                auto supply = bench_.supplies.find(port);
+                if (port == state.pin)
+                    nets += "in ";
+                else if (port == bench_.output)
+                    nets += "out_" + state.name + " ";
+                else if (side != state.sides.end())
+                    nets += side->second ? "vpwr " : "vgnd ";
+                else if (supply != bench_.supplies.end())
+                    nets += supply->second == "primary_power" || supply->second == "nwell" ? "vpwr " : "vgnd ";
+                else
+                    throw std::runtime_error(bench_.cell + ": port " + port + " of " + bench_.netlist +
+                                             " is neither the pin, a side input, the output nor a supply");
+            }
+            instances += "X_" + state.name + " " + nets + bench_.cell + "\n";
+            instances += "Cl_" + state.name + " out_" + state.name + " 0 1f\n";
+        }
+
+        auto time = [](double value) { return characterise::spice_number(value); };
+        auto level = [&](double fraction) { return characterise::spice_number(fraction * kit_.vdd); };
+        std::string points;
+        for (size_t index = 0; index < points_.size(); ++index) {
+            const BenchPoint& point = points_[index];
+            double rise = kit_.ramp(point.slew_ns, true);
+            double fall = kit_.ramp(point.slew_ns, false);
+            double window = settle_window(kit_, library_, bench_.cell, point.slew_ns, point.load_pf);
+            double start2 = direct_lead + window;
+            double step = std::min({rise / 20, fall / 20, window / 100, bench_step});
+            std::string id = std::to_string(index);
+
+            points += "* point " + id + ": " + show(point.slew_ns) + " ns, " + show(point.load_pf) + " pF\n";
+            points += "alter @vin[pulse] = [ 0 " + time(kit_.vdd) + " " + time(direct_lead) + " " + time(rise) + " " +
+                      time(fall) + " " + time(window - rise) + " 1 ]\n";
+            for (const auto& state : states_)
+                points += "alter cl_" + state.name + " = " + time(point.load_pf * 1e-12) + "\n";
+            points += "tran " + time(step) + " " + time(start2 + window) + " 0 " + time(step) + "\n";
+            points += "meas tran in1 when v(in)=" + level(kit_.input_rise) + " rise=1\n";
+            points += "meas tran in2 when v(in)=" + level(kit_.input_fall) + " fall=1 td=" + time(start2) + "\n";
+            points += "echo \"R " + id + " input in1=$&in1 in2=$&in2 start2=" + time(start2) + "\"\n";
+            for (const auto& state : states_) {
+                std::string out = "v(out_" + state.name + ")";
+                std::string first = state.negative ? "fall" : "rise";
+                std::string second = state.negative ? "rise" : "fall";
+                auto output_level = [&](const std::string& edge) {
+                    return level(edge == "rise" ? kit_.output_rise : kit_.output_fall);
+                };
+                auto early = [&](const std::string& edge) {
+                    return level(edge == "rise" ? kit_.slew_lower_rise : kit_.slew_upper_fall);
+                };
+                auto late = [&](const std::string& edge) {
+                    return level(edge == "rise" ? kit_.slew_upper_rise : kit_.slew_lower_fall);
+                };
+                std::string td = " td=" + time(start2);
+                points += "meas tran out1 when " + out + "=" + output_level(first) + " " + first + "=1\n";
+                points += "meas tran early1 when " + out + "=" + early(first) + " " + first + "=1\n";
+                points += "meas tran late1 when " + out + "=" + late(first) + " " + first + "=1\n";
+                points += "meas tran settle1 find " + out + " at=" + time(start2) + "\n";
+                points += "meas tran out2 when " + out + "=" + output_level(second) + " " + second + "=1" + td + "\n";
+                points += "meas tran early2 when " + out + "=" + early(second) + " " + second + "=1" + td + "\n";
+                points += "meas tran late2 when " + out + "=" + late(second) + " " + second + "=1" + td + "\n";
+                points += "let settle2 = " + out + "[length(time) - 1]\n";
+                points += "echo \"R " + id + " " + state.name +
+                          " out1=$&out1 early1=$&early1 late1=$&late1 settle1=$&settle1"
+                          " out2=$&out2 early2=$&early2 late2=$&late2 settle2=$&settle2\"\n";
+            }
+            points += "destroy all\n";
+        }
+
+        characterise::Fields fields = {
+            {"cell", bench_.cell},
+            {"corner", "tt"},
+            {"vdd", characterise::spice_number(kit_.vdd)},
+            {"temp", characterise::spice_number(kit_.temperature)},
+            {"models", kit_.models},
+            {"section", kit_.section},
+            {"netlist", bench_.netlist},
+            {"instances", instances},
+            {"points", points},
+        };
+        test::write_text(folder + "/direct.cir", characterise::fill_file(root + "/decks/between.cir", fields));
+    }
+
+    // Times of every state at every point, [point][state]. An error line, a missing or garbled
+    // result, or an output that did not settle on both rails fails the run.
+    std::vector<std::vector<EdgeTimes>> read(const std::string& folder) const
+    {
+        std::string log = folder + "/direct.log";
+        std::ifstream in(log);
+        if (!in)
+            throw std::runtime_error("no " + log);
+        std::map<std::pair<size_t, std::string>, std::map<std::string, double>> printed;
+        std::string line;
+        while (std::getline(in, line)) {
+            if (line.rfind("Error", 0) == 0 || line.find("failed") != std::string::npos)
+                throw std::runtime_error("ngspice on " + bench_.cell + ": " + line);
+            if (line.rfind("R ", 0) != 0)
+                continue;
+            std::istringstream words(line.substr(2));
+            size_t point = 0;
+            std::string name;
+            if (!(words >> point >> name))
+                throw std::runtime_error(log + ": garbled result line " + line);
+            auto& fields = printed[{point, name}];
+            if (!fields.empty())
+                throw std::runtime_error(log + ": second result line of point " + std::to_string(point) + " " +
+                                         name);
+            std::string word;
+            while (words >> word) {
+                auto equals = word.find('=');
+                if (equals == std::string::npos)
+                    throw std::runtime_error(log + ": garbled field " + word);
+                fields[word.substr(0, equals)] = number(word.substr(equals + 1), log);
+            }
+        }
+
+        auto field = [&](size_t point, const std::string& name, const std::string& key) {
+            auto found = printed.find({point, name});
+            if (found == printed.end() || !found->second.count(key))
+                throw std::runtime_error(log + ": point " + std::to_string(point) + " " + name + " printed no " +
+                                         key);
+            return found->second.at(key);
+        };
+        std::vector<std::vector<EdgeTimes>> times(points_.size());
+        for (size_t point = 0; point < points_.size(); ++point) {
+            double input[2] = {field(point, "input", "in1"), field(point, "input", "in2")};
+            for (const auto& state : states_) {
+                double settled[2] = {field(point, state.name, "settle1"), field(point, state.name, "settle2")};
+                double rail[2] = {state.negative ? 0 : kit_.vdd, state.negative ? kit_.vdd : 0};
+                for (int edge = 0; edge < 2; ++edge)
+                    if (std::fabs(settled[edge] - rail[edge]) > 0.01 * kit_.vdd)
+                        throw std::runtime_error(bench_.cell + " " + state.name + " at point " +
+                                                 std::to_string(point) + ": the output sat at " +
+                                                 show(settled[edge]) + " V after edge " + std::to_string(edge + 1) +
+                                                 ", not at " + show(rail[edge]) + " V");
+                EdgeTimes edges;
+                for (int edge = 0; edge < 2; ++edge) {
+                    std::string suffix = std::to_string(edge + 1);
+                    bool rising = (edge == 0) != state.negative;
+                    int index = rising ? 0 : 1;
+                    edges.delay[index] = (field(point, state.name, "out" + suffix) - input[edge]) * 1e9;
+                    edges.transition[index] = (field(point, state.name, "late" + suffix) -
+                                               field(point, state.name, "early" + suffix)) /
+                                              kit_.derate * 1e9;
+                }
+                times[point].push_back(edges);
+            }
+        }
+        return times;
+    }
+
+private:
+    const Kit& kit_;
+    const Library& library_;
+    Bench bench_;
+    std::vector<ArcState> states_;
+    std::vector<BenchPoint> points_;
+};
+
+// Geometric middle of each interval of an axis
+std::vector<double> interval_middles(const std::vector<double>& axis)
+{
+    std::vector<double> middles;
+    for (size_t index = 0; index + 1 < axis.size(); ++index)
+        middles.push_back(std::sqrt(axis[index] * axis[index + 1]));
+    return middles;
+}
+
+TEST_P(Evidence, TablesBetweenGridPoints)
+{
+    auto started = std::chrono::steady_clock::now();
+    const Kit& kit = kit_facts(GetParam());
+    Library library(full_library(kit.name));
+    test::progress("judge every combinational arc of " + shown(library.path()) +
+                   " at the geometric middle of every slew and load interval");
+
+    // Plan one bench a cell: every state of every combinational arc, at every middle point and at
+    // the four corners of the last slew interval around the middle load
+    std::vector<BetweenDeck> decks;
+    std::vector<std::vector<ArcState>> cell_states;
+    std::vector<std::vector<BenchPoint>> cell_points;
+    size_t total = 0;
+    for (const auto& cell : library.cells()) {
+        auto arcs = characterise::enumerate_arcs(kit.document->library().group("cell", cell));
+        std::vector<ArcState> states;
+        size_t arc_number = 0;
+        for (const auto* timing : library.cell(cell).group("pin", library.output(cell)).groups("timing")) {
+            if (timing_type(*timing) != "combinational")
+                continue;
+            std::string pin = timing->text("related_pin");
+            std::string when = timing->find_attribute("when") ? timing->text("when") : "";
+            const characterise::ArcPlan* plan = nullptr;
+            for (const auto& candidate : arcs.arcs)
+                if (candidate.input == pin && candidate.when == when &&
+                    candidate.type == characterise::TimingType::combinational)
+                    plan = &candidate;
+            ASSERT_TRUE(plan) << cell << " " << pin << " when '" << when << "' is not an arc of the kit's function";
+            const auto& pin_states = arcs.states_of(plan->output, pin);
+            bool negative = timing->text("timing_sense") == "negative_unate";
+            ASSERT_EQ(negative, plan->sense == characterise::Sense::negative) << cell << " " << pin << " sense";
+            ++arc_number;
+            for (size_t index : plan->states) {
+                const auto& side = pin_states.sensitizing.at(index);
+                ArcState state;
+                state.pin = pin;
+                state.when = when;
+                state.state = side.sides.empty() ? "" : characterise::when_text(side.sides, pin_states.sides);
+                state.sides = side.sides;
+                state.negative = negative;
+                state.name = lower(pin) + "_" + std::to_string(arc_number) + "_s" + std::to_string(index);
+                states.push_back(state);
+            }
+        }
+        auto slews = library.slews(cell);
+        auto loads = library.loads(cell);
+        std::vector<BenchPoint> points;
+        for (double slew : interval_middles(slews))
+            for (double load : interval_middles(loads))
+                points.push_back({slew, load, false});
+        size_t load = middle(loads.size());
+        for (size_t slew : {slews.size() - 2, slews.size() - 1})
+            for (size_t at : {load - 1, load})
+                points.push_back({slews[slew], loads[at], true});
+        total += states.size() * points.size();
+        decks.emplace_back(kit, library, make_bench(kit, library, cell, extracted_netlist(kit.name, cell)), states,
+                           points);
+        cell_states.push_back(states);
+        cell_points.push_back(points);
+    }
+    test::progress(std::to_string(total) + " runs over " + std::to_string(decks.size()) + " cells");
+
+    // Run the cells two at a time, largest first
+    test::ScratchFolder scratch;
+    std::vector<size_t> order(decks.size());
+    for (size_t index = 0; index < order.size(); ++index)
+        order[index] = index;
+    std::stable_sort(order.begin(), order.end(),
+                     [&](size_t a, size_t b) { return decks[a].runs() > decks[b].runs(); });
+    std::vector<std::string> folders(decks.size());
+    std::vector<std::string> names;
+    std::vector<std::string> ordered;
+    for (size_t index : order) {
+        folders[index] = scratch.file("cell" + std::to_string(index));
+        fs::create_directories(folders[index]);
+        decks[index].write(folders[index]);
+        ordered.push_back(folders[index]);
+        names.push_back(decks[index].cell() + ", " + std::to_string(decks[index].runs()) + " runs");
+    }
+    run_decks(ordered, names);
+
+    // Gather each arc's states at each point and output edge
+    using Key = std::tuple<std::string, std::string, std::string, size_t, bool>;
+    std::map<Key, BetweenPoint> judged;
+    std::map<Key, bool> on_grid;
+    for (size_t index = 0; index < decks.size(); ++index) {
+        auto times = decks[index].read(folders[index]);
+        const std::string& cell = decks[index].cell();
+        auto slews = library.slews(cell);
+        auto loads = library.loads(cell);
+        for (size_t point = 0; point < cell_points[index].size(); ++point) {
+            const BenchPoint& at = cell_points[index][point];
+            for (size_t number = 0; number < cell_states[index].size(); ++number) {
+                const ArcState& state = cell_states[index][number];
+                for (bool rising : {true, false}) {
+                    Key key{cell, state.pin, state.when, point, rising};
+                    auto& entry = judged[key];
+                    if (entry.what.empty()) {
+                        std::string edge = rising ? "rise" : "fall";
+                        entry.what = cell + " " + state.pin + (state.when.empty() ? "" : " when " + state.when) +
+                                     " " + edge + " at " + show(at.slew_ns) + " ns, " + show(at.load_pf * 1e3) +
+                                     " fF" + (at.on_grid ? " (grid point)" : "");
+                        const liberty::Node* timing = nullptr;
+                        for (const auto* candidate : library.timings(cell, state.pin))
+                            if (timing_type(*candidate) == "combinational" &&
+                                (candidate->find_attribute("when") ? candidate->text("when") : "") == state.when)
+                                timing = candidate;
+                        ASSERT_TRUE(timing);
+                        entry.table_delay = liberty::bilinear(slews, loads, Library::table(*timing, "cell_" + edge),
+                                                              at.slew_ns, at.load_pf);
+                        entry.table_transition = liberty::bilinear(
+                            slews, loads, Library::table(*timing, edge + "_transition"), at.slew_ns, at.load_pf);
+                        on_grid[key] = at.on_grid;
+                    }
+                    const EdgeTimes& measured = times[point][number];
+                    entry.delays.push_back({state.state, measured.delay[rising ? 0 : 1]});
+                    entry.transitions.push_back({state.state, measured.transition[rising ? 0 : 1]});
+                }
+            }
+        }
+    }
+
+    // Judge every point, and give each table's worst
+    std::vector<characterise::Pair> between;
+    std::vector<characterise::Pair> grid;
+    std::map<std::string, std::vector<characterise::Pair>> by_table;
+    std::vector<std::string> misses;
+    for (const auto& [key, point] : judged) {
+        auto verdict = judge_between(point);
+        std::string edge = std::get<4>(key) ? "rise" : "fall";
+        std::string arc = std::get<0>(key) + " " + std::get<1>(key) +
+                          (std::get<2>(key).empty() ? "" : " when " + std::get<2>(key));
+        for (const auto& [kind, pair] : {std::make_pair("cell_" + edge, verdict.delay),
+                                         std::make_pair(edge + "_transition", verdict.transition)}) {
+            (on_grid.at(key) ? grid : between).push_back(pair);
+            if (!on_grid.at(key))
+                by_table[arc + " " + kind].push_back(pair);
+            if (table_misses(pair))
+                misses.push_back(kind + " of " + point.what + ": table " + show(pair.measured * 1e3) +
+                                 " ps, ngspice " + show(pair.reference * 1e3) + " ps (state '" + verdict.slowest +
+                                 "'), error " + show((pair.measured - pair.reference) * 1e3) + " ps, allowed " +
+                                 show(allowed_error(pair.reference, table_fraction, table_floor) * 1e3) + " ps");
+        }
+    }
+    for (const auto& [table, pairs] : by_table) {
+        auto worst = characterise::worst_error(pairs, table_fraction, table_floor);
+        test::progress(table + ", " + std::to_string(pairs.size()) + " points, worst " + worst.what + ": " +
+                       show(worst.error * 1e3) + " ps of " + show(worst.allowed * 1e3) + " ps allowed" +
+                       (worst.passed ? "" : ", MISS"));
+    }
+    for (const auto& miss : misses)
+        test::progress("miss: " + miss);
+    auto worst_grid = characterise::worst_error(grid, table_fraction, table_floor);
+    auto worst = characterise::worst_error(between, table_fraction, table_floor);
+    std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - started;
+    test::progress(kit.name + " on the grid: " + std::to_string(grid.size()) + " values, worst " + worst_grid.what +
+                   ": " + show(worst_grid.error * 1e3) + " ps of " + show(worst_grid.allowed * 1e3) + " ps allowed");
+    test::progress(kit.name + " between grid points: " + std::to_string(between.size()) + " values, worst " +
+                   worst.what + ": " + show(worst.error * 1e3) + " ps of " + show(worst.allowed * 1e3) +
+                   " ps allowed; " + std::to_string(misses.size()) + " misses in all, " + show(seconds.count()) +
+                   " s");
+    EXPECT_TRUE(misses.empty()) << kit.name << ": " << misses.size() << " table values miss 5 % or 2 ps, the first "
+                                << misses.front();
+}
+
 // Enable pins of a characterised cell, with the kit's output function of each
 struct EnablePin {
     std::string cell;
@@ -3150,7 +3651,7 @@ TEST_P(Evidence, OutputCapacitanceFromPrintedCharge)
     auto rows = read_capacitance(kit.name);
     for (const auto& [cell, output] : three_state_outputs(kit)) {
         auto slews = library.slews(cell);
-        double slew = slews[middle(slews.size())];
+        double slew = slews[middle_slew(slews)];
 
         // Work charge over window voltage for each state that floats the output
         std::vector<characterise::Named> rises;
@@ -3211,7 +3712,7 @@ TEST_P(Evidence, OutputCapacitanceAgainstRcCharge)
     auto rows = read_capacitance(kit.name);
     for (const auto& [cell, output] : three_state_outputs(kit)) {
         auto slews = library.slews(cell);
-        double slew = slews[middle(slews.size())];
+        double slew = slews[middle_slew(slews)];
 
         // Find the state Liberty took for each edge, the larger at the middle slew
         std::vector<characterise::Named> rises;
