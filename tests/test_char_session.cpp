@@ -2,6 +2,7 @@
 #include "char/arcs.hpp"
 #include "char/blocks.hpp"
 #include "char/cellrun.hpp"
+#include "char/grid.hpp"
 #include "char/ngspice.hpp"
 #include "char/records.hpp"
 #include "char/template.hpp"
@@ -290,6 +291,10 @@ TEST(CellRunScreen, TrailingStateIsDroppedAndStillCounts)
     EXPECT_TRUE(result.capacitance_failures.empty());
     EXPECT_EQ(result.arcs.size(), 3u);
 
+    // Keep the slews of a cell whose tables interpolate within the bound
+    EXPECT_EQ(result.slews_added, 0);
+    EXPECT_EQ(result.slews.size(), static_cast<size_t>(slew_count));
+
     // Screen A alone, whose state with B and C high trails by about half
     ASSERT_EQ(result.screens.size(), 1u);
     const ScreenReport& screen = result.screens.front();
@@ -374,6 +379,75 @@ TEST(CellRunScreen, FailureInTheScreenFailsOnlyItsArc)
     EXPECT_EQ(result.capacitance_failures[0].pin, "A");
     for (const auto& state : result.states)
         EXPECT_NE(state.pin, "A") << state.when;
+}
+
+// Slews added where the tables bend between grid slews
+
+TEST(CellRunGrid, BendBetweenTheSlowestSlewsAddsOneSlew)
+{
+    ScratchFolder folder;
+    CellRun run(test_cell("small_bend", {"A"}, "A"), test_condition(), half_way(),
+                std::string(CHALK_SOURCE_DIR) + "/decks", folder.path().string());
+    CellResult result = run.run();
+    std::string slews;
+    for (double slew : result.slews)
+        slews += std::to_string(slew * 1e12) + " ";
+    progress("slews " + slews + "ps, " + std::to_string(result.slews_added) + " added, " +
+             std::to_string(result.loads.size()) + " loads");
+    ASSERT_TRUE(result.failures.empty());
+    ASSERT_EQ(result.arcs.size(), 1u);
+
+    // Add the middle of the last base interval and nothing else
+    auto base = geometric(first_slew, 0.1e-9, slew_count);
+    for (double& slew : base)
+        slew = round_significant(slew);
+    EXPECT_EQ(result.slews_added, 1);
+    ASSERT_EQ(result.slews.size(), base.size() + 1);
+    EXPECT_EQ(result.slews[slew_count - 1], round_significant((base[slew_count - 2] + base[slew_count - 1]) / 2));
+    EXPECT_TRUE(std::equal(base.begin(), base.end() - 1, result.slews.begin()));
+    EXPECT_EQ(result.slews.back(), base.back());
+
+    // Write every table and sweep over the grown axis, and keep the bend in the new row
+    const ArcResult& arc = result.arcs.front();
+    for (const auto* table : {&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition}) {
+        ASSERT_EQ(table->values.size(), result.slews.size());
+        for (const auto& row : table->values)
+            EXPECT_EQ(row.size(), result.loads.size());
+    }
+    size_t held = 0;
+    for (const auto& entry : result.cases)
+        held += entry.kind == "held" && entry.edge == "rise";
+    EXPECT_EQ(held, result.slews.size());
+    // Show that the old neighbours miss the new row at the lightest load, where 2 ps is the bound
+    const auto& rise = arc.cell_rise.values;
+    size_t added = slew_count - 1;
+    for (size_t load = 0; load < result.loads.size(); ++load)
+        progress("cell_rise at " + std::to_string(result.loads[load] * 1e15) + " fF: " +
+                 std::to_string(rise[added - 1][load] * 1e12) + ", " + std::to_string(rise[added][load] * 1e12) +
+                 ", " + std::to_string(rise[added + 1][load] * 1e12) + " ps");
+    EXPECT_TRUE(misses((rise[added - 1][0] + rise[added + 1][0]) / 2, rise[added][0]));
+    std::string session = chalk::test::read_text(folder.file("session.ctl"));
+    EXPECT_TRUE(contains(session, "-A-slew-midpoints")) << "no block of slew midpoints";
+}
+
+TEST(CellRunGrid, StepAcrossSlewsFailsTheCell)
+{
+    ScratchFolder folder;
+    CellRun run(test_cell("small_step", {"A"}, "A"), test_condition(), half_way(),
+                std::string(CHALK_SOURCE_DIR) + "/decks", folder.path().string());
+    try {
+        run.run();
+        ADD_FAILURE() << "a delay that steps between two slews was written";
+    } catch (const MeasureError& error) {
+        progress(error.what());
+        EXPECT_TRUE(contains(error.what(), "still misses between slews after 4 rounds")) << error.what();
+    }
+    std::string session = chalk::test::read_text(folder.file("session.ctl"));
+    size_t blocks = 0;
+    for (size_t at = session.find("-slew-midpoints"); at != std::string::npos;
+         at = session.find("-slew-midpoints", at + 1))
+        ++blocks;
+    EXPECT_EQ(blocks, 4u);
 }
 
 TEST(CellRunFailures, SessionErrorFailsTheCell)

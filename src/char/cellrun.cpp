@@ -788,9 +788,17 @@ void CellRun::screen(CellResult& result)
     }
 }
 
+size_t middle_row(const CellResult& result)
+{
+    auto found = std::lower_bound(result.slews.begin(), result.slews.end(), result.middle_slew);
+    if (found == result.slews.end() || *found != result.middle_slew)
+        throw MeasureError(result.spec.name + ": the middle slew is not on the grid");
+    return static_cast<size_t>(found - result.slews.begin());
+}
+
 void CellRun::run_dropped_at_middle(const CellResult& result)
 {
-    size_t slew_index = static_cast<size_t>(middle(static_cast<int>(result.slews.size())));
+    size_t slew_index = middle_row(result);
     double load = result.loads[static_cast<size_t>(middle(static_cast<int>(result.loads.size())))];
     double slew = result.slews[slew_index];
     for (auto& probe : probes_) {
@@ -842,6 +850,29 @@ void CellRun::sweep_disables(const std::vector<double>& slews)
     }
 }
 
+bool CellRun::interval_misses(const std::map<size_t, Interval>& runs) const
+{
+    for (size_t arc = 0; arc < spec_.arcs.arcs.size(); ++arc) {
+        if (!arc_failures_[arc].empty())
+            continue;
+        for (bool rising : {true, false}) {
+            std::vector<StateTable> sides;
+            std::vector<StateTable> centres;
+            for (const auto& [index, interval] : runs) {
+                const Probe& probe = probes_[index];
+                int edge = edge_of(probe, rising);
+                if (probe.arc != arc || edge < 0)
+                    continue;
+                sides.push_back(edge_table({{interval.low, interval.high}}, edge));
+                centres.push_back(edge_table({{interval.centre}}, edge));
+            }
+            if (!sides.empty() && midpoint_misses(sides, centres))
+                return true;
+        }
+    }
+    return false;
+}
+
 void CellRun::add_midpoint_loads(CellResult& result)
 {
     size_t slowest = result.slews.size() - 1;
@@ -877,29 +908,14 @@ void CellRun::add_midpoint_loads(CellResult& result)
         std::vector<double> added;
         for (size_t middle = 0; middle < middles.size(); ++middle) {
             auto lower = std::prev(std::upper_bound(result.loads.begin(), result.loads.end(), middles[middle]));
-            bool miss = false;
-            for (size_t arc = 0; arc < spec_.arcs.arcs.size() && !miss; ++arc) {
-                if (!arc_failures_[arc].empty())
-                    continue;
-                for (bool rising : {true, false}) {
-                    std::vector<StateTable> sides;
-                    std::vector<StateTable> centres;
-                    for (size_t index = 0; index < probes_.size(); ++index) {
-                        const Probe& probe = probes_[index];
-                        int edge = edge_of(probe, rising);
-                        if (probe.arc != arc || !measured.count(index) || edge < 0)
-                            continue;
-                        sides.push_back(edge_table({{&probe.grid.at({slowest, *lower}),
-                                                     &probe.grid.at({slowest, *std::next(lower)})}},
-                                                   edge));
-                        centres.push_back(edge_table({{&measured.at(index)[middle]}}, edge));
-                    }
-                    if (sides.empty() || !arc_failures_[arc].empty())
-                        continue;
-                    miss = miss || midpoint_misses(sides, centres);
-                }
+            std::map<size_t, Interval> runs;
+            for (const auto& [index, centres] : measured) {
+                const Probe& probe = probes_[index];
+                if (active(probe))
+                    runs[index] = {&probe.grid.at({slowest, *lower}), &probe.grid.at({slowest, *std::next(lower)}),
+                                   &centres[middle]};
             }
-            if (miss)
+            if (interval_misses(runs))
                 added.push_back(middles[middle]);
             else
                 checked.insert(*lower);
@@ -919,6 +935,93 @@ void CellRun::add_midpoint_loads(CellResult& result)
         std::sort(result.loads.begin(), result.loads.end());
         result.loads_added += static_cast<int>(added.size());
         sweep_grid(result.slews, slowest, added, "added-loads");
+    }
+}
+
+void CellRun::add_midpoint_slews(CellResult& result)
+{
+    std::set<double> checked;
+    for (int round = 0;; ++round) {
+        std::vector<double> middles;
+        for (size_t index = 0; index + 1 < result.slews.size(); ++index)
+            if (!checked.count(result.slews[index]))
+                middles.push_back(round_significant((result.slews[index] + result.slews[index + 1]) / 2));
+        if (middles.empty())
+            return;
+        if (round == midpoint_rounds)
+            throw MeasureError(spec_.name + ": interpolation still misses between slews after " +
+                               std::to_string(midpoint_rounds) + " rounds of added points; see " + folder_);
+
+        // Simulate every midpoint at every load in every state, which is the whole row if it is kept
+        Points points;
+        std::vector<double> windows;
+        for (double slew : middles)
+            for (double load : result.loads) {
+                points.push_back({slew, load});
+                windows.push_back(window(slew, load));
+            }
+        std::map<size_t, std::vector<SwitchingResult>> measured;
+        for (size_t index = 0; index < probes_.size(); ++index) {
+            if (!swept(probes_[index]))
+                continue;
+            auto runs = switching(probes_[index], points, windows, "slew-midpoints");
+            if (runs)
+                measured[index] = *runs;
+        }
+
+        // Judge each written table at each load of each midpoint against the mean of its neighbours
+        std::vector<size_t> added;
+        for (size_t middle = 0; middle < middles.size(); ++middle) {
+            size_t lower = static_cast<size_t>(
+                std::prev(std::upper_bound(result.slews.begin(), result.slews.end(), middles[middle])) -
+                result.slews.begin());
+            bool miss = false;
+            for (size_t load = 0; load < result.loads.size() && !miss; ++load) {
+                std::map<size_t, Interval> runs;
+                for (const auto& [index, centres] : measured) {
+                    const Probe& probe = probes_[index];
+                    if (active(probe))
+                        runs[index] = {&probe.grid.at({lower, result.loads[load]}),
+                                       &probe.grid.at({lower + 1, result.loads[load]}),
+                                       &centres[middle * result.loads.size() + load]};
+                }
+                miss = interval_misses(runs);
+            }
+            if (miss)
+                added.push_back(middle);
+            else
+                checked.insert(result.slews[lower]);
+        }
+        if (added.empty())
+            return;
+
+        // Renumber every run for the new slews, then keep the missed midpoints as whole rows
+        std::vector<double> slews = result.slews;
+        for (size_t middle : added)
+            slews.push_back(middles[middle]);
+        std::sort(slews.begin(), slews.end());
+        auto renumbered = [&](size_t old_index) {
+            return static_cast<size_t>(std::lower_bound(slews.begin(), slews.end(), result.slews[old_index]) -
+                                       slews.begin());
+        };
+        for (auto& probe : probes_) {
+            std::map<std::pair<size_t, double>, SwitchingResult> grid;
+            for (auto& [key, run] : probe.grid)
+                grid[{renumbered(key.first), key.second}] = run;
+            probe.grid = std::move(grid);
+        }
+        for (auto& [index, runs] : measured) {
+            if (!active(probes_[index]))
+                continue;
+            for (size_t middle : added) {
+                size_t row = static_cast<size_t>(std::lower_bound(slews.begin(), slews.end(), middles[middle]) -
+                                                 slews.begin());
+                for (size_t load = 0; load < result.loads.size(); ++load)
+                    probes_[index].grid[{row, result.loads[load]}] = runs[middle * result.loads.size() + load];
+            }
+        }
+        result.slews = slews;
+        result.slews_added += static_cast<int>(added.size());
     }
 }
 
@@ -1080,7 +1183,7 @@ void CellRun::assemble(CellResult& result, const std::vector<std::vector<std::ve
             add_case(spec_.output, disabled_whens[state], "disabled", point, false);
 
     // Give each pin whose arcs all stand its values at the middle point
-    size_t middle_slew = static_cast<size_t>(middle(static_cast<int>(result.slews.size())));
+    size_t middle_slew = middle_row(result);
     double middle_load = result.loads[static_cast<size_t>(middle(static_cast<int>(result.loads.size())))];
     for (size_t pin = 0; pin < arcs.pins.size(); ++pin) {
         std::string failure = pin_failure(pin);
@@ -1158,18 +1261,20 @@ CellResult CellRun::run()
     result.folder = folder_;
     result.vdd = condition_.vdd;
     result.slews = rounded(geometric(first_slew, spec_.input_max_transition(), slew_count));
-    double middle_slew = result.slews[static_cast<size_t>(middle(slew_count))];
+    result.middle_slew = result.slews[static_cast<size_t>(middle(slew_count))];
 
     // Find the largest load at the middle slew over every state
-    result.max_capacitance = find_max_capacitance(middle_slew);
+    result.max_capacitance = find_max_capacitance(result.middle_slew);
     result.loads = load_grid(first_load, result.max_capacitance);
 
     // Screen the states of each arc without when at the grid corners and the middle point
     screen(result);
 
     // Sweep the grid in every state kept, then split load intervals that interpolate badly on the slowest row
+    // and slew intervals that do so at any load
     sweep_grid(result.slews, result.slews.size(), result.loads, "grid");
     add_midpoint_loads(result);
+    add_midpoint_slews(result);
 
     // Time each disable over the slews alone, since the held output takes the load out of it
     sweep_disables(result.slews);

@@ -81,8 +81,13 @@ struct CellResult {
     std::vector<PinCapacitance> pins;
     std::vector<ScreenReport> screens;
     double max_capacitance = 0;
+
+    // Slew of the pin values and of the search for max_capacitance: the middle of the
+    // geometric grid, which added slews leave in place
+    double middle_slew = 0;
     double vdd = 0;
     int loads_added = 0;
+    int slews_added = 0;
     int model_loads = 0;
     double analysis_seconds = 0;
     std::string folder;
@@ -146,6 +151,13 @@ private:
     };
 
     using Points = std::vector<std::pair<double, double>>;
+
+    // Runs of one probe at both ends of a grid interval and at its midpoint
+    struct Interval {
+        const SwitchingResult* low = nullptr;
+        const SwitchingResult* high = nullptr;
+        const SwitchingResult* centre = nullptr;
+    };
 
     CellSpec spec_;
     Condition condition_;
@@ -212,7 +224,9 @@ private:
     void sweep_grid(const std::vector<double>& slews, std::size_t rows, const std::vector<double>& loads,
                     const std::string& purpose);
     void sweep_disables(const std::vector<double>& slews);
+    bool interval_misses(const std::map<std::size_t, Interval>& runs) const;
     void add_midpoint_loads(CellResult& result);
+    void add_midpoint_slews(CellResult& result);
     void assemble(CellResult& result, const std::vector<std::vector<std::vector<SwitchingResult>>>& free_runs);
 };
 
@@ -221,6 +235,9 @@ private:
 // transition at the two loads around it, CENTRES the same states at the
 // midpoint. States with no transition table are judged on their delay.
 bool midpoint_misses(const std::vector<StateTable>& neighbours, const std::vector<StateTable>& centres);
+
+// Row of the middle slew in the grid; an error when the grid lacks it
+std::size_t middle_row(const CellResult& result);
 
 // Library transition of a transient: the larger of its driven output edges
 double library_transition(const SwitchingResult& result);

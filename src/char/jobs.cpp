@@ -124,8 +124,8 @@ std::vector<JobReport> run_corner(const CornerRequest& request, const liberty::D
                 for (const auto& screen : result.screens)
                     dropped += screen.outcome.dropped.size();
                 progress << result.arcs.size() << " arcs, " << result.states.size() << " states swept, " << dropped
-                         << " dropped, " << result.slews.size() << " slews x " << result.loads.size() << " loads ("
-                         << result.loads_added << " added), max_capacitance "
+                         << " dropped, " << result.slews.size() << " slews (" << result.slews_added << " added) x "
+                         << result.loads.size() << " loads (" << result.loads_added << " added), max_capacitance "
                          << fixed(result.max_capacitance * 1e12, 4) << " pF, analysis "
                          << fixed(result.analysis_seconds, 1) << " s, wall " << fixed(report.wall_seconds, 1)
                          << " s, " << result.model_loads << " model load";

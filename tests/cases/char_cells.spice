@@ -36,6 +36,31 @@ BY yint VGND V=v(A)*min(v(C) + v(B)*(1 - v(seen)/1.8), 1.8)/1.8
 RY yint Y 10k
 .ends
 
+* small_bend follows A at a threshold that rises with the input's slope
+* (RD and CD take its derivative), so its delay grows with the ramp up to
+* about 130 ps and then falls steeply. On the grid of 10 ps to 0.1 ns that
+* bend lies between the two slowest slews alone.
+.subckt small_bend A VGND VPWR Y
+CA A VGND 2f
+CD A slope 1f
+RD slope VGND 1k
+BT thr VGND V=0.9 + 0.8*sgn(v(slope))*tanh(pow(abs(v(slope))/0.0125, 4))
+BY yint VGND V=0.9*(1 + tanh((v(A) - v(thr))/0.01))
+RY yint Y 10k
+.ends
+
+* small_step is small_bend with a threshold that snaps between its two levels,
+* so its delay drops by about 60 ps at one slew between 86 and 90 ps, and no
+* number of added slews interpolates across it.
+.subckt small_step A VGND VPWR Y
+CA A VGND 2f
+CD A slope 1f
+RD slope VGND 1k
+BT thr VGND V=0.9 + 0.8*sgn(v(slope))*tanh(pow(min(abs(v(slope))/0.0125, 1.5), 400))
+BY yint VGND V=0.9*(1 + tanh((v(A) - v(thr))/0.01))
+RY yint Y 10k
+.ends
+
 * small_broken names a model that no library holds, so ngspice refuses the deck
 .subckt small_broken A VGND VPWR Y
 M1 Y A VGND VGND nomodel W=1u L=0.15u
