@@ -117,6 +117,16 @@ StateTable edge_table(const std::vector<std::vector<const SwitchingResult*>>& po
     return table;
 }
 
+// Midpoints of the intervals whose lower end is not checked yet, rounded as the grid is
+std::vector<double> open_midpoints(const std::vector<double>& axis, const std::set<double>& checked)
+{
+    std::vector<double> middles;
+    for (size_t index = 0; index + 1 < axis.size(); ++index)
+        if (!checked.count(axis[index]))
+            middles.push_back(round_significant((axis[index] + axis[index + 1]) / 2));
+    return middles;
+}
+
 // Name of a grid point for the log: "10 ps, 0.5 fF"
 std::string point_text(double slew, double load)
 {
@@ -878,10 +888,7 @@ void CellRun::add_midpoint_loads(CellResult& result)
     size_t slowest = result.slews.size() - 1;
     std::set<double> checked;
     for (int round = 0;; ++round) {
-        std::vector<double> middles;
-        for (size_t index = 0; index + 1 < result.loads.size(); ++index)
-            if (!checked.count(result.loads[index]))
-                middles.push_back(round_significant((result.loads[index] + result.loads[index + 1]) / 2));
+        std::vector<double> middles = open_midpoints(result.loads, checked);
         if (middles.empty())
             return;
         if (round == midpoint_rounds)
@@ -942,10 +949,7 @@ void CellRun::add_midpoint_slews(CellResult& result)
 {
     std::set<double> checked;
     for (int round = 0;; ++round) {
-        std::vector<double> middles;
-        for (size_t index = 0; index + 1 < result.slews.size(); ++index)
-            if (!checked.count(result.slews[index]))
-                middles.push_back(round_significant((result.slews[index] + result.slews[index + 1]) / 2));
+        std::vector<double> middles = open_midpoints(result.slews, checked);
         if (middles.empty())
             return;
         if (round == midpoint_rounds)
