@@ -2630,7 +2630,8 @@ TEST_P(Evidence, CapacitanceOffTheGridEveryPin)
             group_benches[group].push_back(bench);
             auto slews = library.slews(cell);
             auto loads = library.loads(cell);
-            size_t slew = std::vector<size_t>{0, (slews.size() - 1) / 2, slews.size() - 2}[point];
+            // Take the middle interval below the middle slew, where an added slew leaves it
+            size_t slew = std::vector<size_t>{0, middle_slew(slews) - 1, slews.size() - 2}[point];
             size_t load = std::vector<size_t>{0, (loads.size() - 1) / 2, loads.size() - 2}[point];
             double slew_ns = (slews[slew] + slews[slew + 1]) / 2;
             double load_pf = (loads[load] + loads[load + 1]) / 2;
@@ -3269,6 +3270,62 @@ private:
     std::vector<ArcState> states_;
     std::vector<BenchPoint> points_;
 };
+
+// Read a canned bench log of one negative state at one point, after one edit of its text
+std::vector<std::vector<EdgeTimes>> read_canned(const std::string& from = "", const std::string& to = "")
+{
+    const Kit& kit = kit_facts("hd");
+    Library library(full_library("hd"));
+    Bench bench;
+    bench.cell = kit.cell("inv_8");
+    ArcState state;
+    state.pin = "A";
+    state.negative = true;
+    state.name = "a_1_s0";
+    BetweenDeck deck(kit, library, bench, {state}, {{0.1, 0.01, false}});
+    std::string log = "R 0 input in1=1.0e-10 in2=2.1e-09 start2=2e-09\n"
+                      "R 0 a_1_s0 out1=1.3e-10 early1=1.2e-10 late1=1.5e-10 settle1=1e-05 "
+                      "out2=2.15e-09 early2=2.13e-09 late2=2.17e-09 settle2=1.8\n";
+    if (!from.empty()) {
+        size_t found = log.find(from);
+        if (found == std::string::npos)
+            throw std::runtime_error("the canned log has no '" + from + "'");
+        log.replace(found, from.size(), to);
+    }
+    test::ScratchFolder scratch;
+    test::write_text(scratch.file("direct.log"), log);
+    return deck.read(scratch.path().string());
+}
+
+TEST(BetweenDeck, ReadsEachEdgeOfANegativeState)
+{
+    // Take the falling output from the first edge and the rising one from the second
+    auto times = read_canned();
+    ASSERT_EQ(times.size(), 1u);
+    ASSERT_EQ(times[0].size(), 1u);
+    EXPECT_NEAR(times[0][0].delay[1], 0.030, 1e-12);
+    EXPECT_NEAR(times[0][0].transition[1], 0.030, 1e-12);
+    EXPECT_NEAR(times[0][0].delay[0], 0.050, 1e-12);
+    EXPECT_NEAR(times[0][0].transition[0], 0.040, 1e-12);
+}
+
+TEST(BetweenDeck, MissingOrGarbledResultFails)
+{
+    EXPECT_THROW(read_canned(" out2=2.15e-09", ""), std::runtime_error);
+    EXPECT_THROW(read_canned("R 0 input", "R x input"), std::runtime_error);
+    EXPECT_THROW(read_canned("early1=1.2e-10", "early1=1.2e-10x"), std::runtime_error);
+    EXPECT_THROW(read_canned("R 0 a_1_s0", "Error: &out1: no such variable.\nR 0 a_1_s0"), std::runtime_error);
+    EXPECT_THROW(read_canned("R 0 input in1=1.0e-10 in2=2.1e-09 start2=2e-09\n", ""), std::runtime_error);
+    EXPECT_THROW(read_canned("R 0 input", "R 0 input in1=1e-10\nR 0 input"), std::runtime_error);
+}
+
+TEST(BetweenDeck, OutputOffItsRailFails)
+{
+    // Let the output end 1 % of the supply short of its rail, then just within it
+    EXPECT_THROW(read_canned("settle2=1.8", "settle2=1.78199"), std::runtime_error);
+    EXPECT_NO_THROW(read_canned("settle2=1.8", "settle2=1.78201"));
+    EXPECT_THROW(read_canned("settle1=1e-05", "settle1=0.01801"), std::runtime_error);
+}
 
 // Geometric middle of each interval of an axis
 std::vector<double> interval_middles(const std::vector<double>& axis)
