@@ -519,3 +519,9 @@ Own findings
      - None: the view changes the load index and the ranges only. The user
        guide states the early flag.
      - The user guide, "Timing view of three-state outputs"
+   * - 14
+     - Falling delays of ``inv_8``, ``nand2_1`` and ``xnor2_1`` bend between
+       0.733 and 1.5 ns; hd ``inv_8`` read 3.3 ps fast at 1.0487 ns, 13.15 fF.
+     - high
+     - Slew intervals gain midpoints where tables miss.
+     - ``Evidence.TablesBetweenGridPoints``; ``CellRunGrid`` tests

@@ -549,28 +549,54 @@ The grid
    * - Axis
      - Rule
    * - Slew
-     - 8 points, geometric, from 10 ps to the input pin's ``max_transition``
+     - 8 points, geometric, from 10 ps to the input pin's ``max_transition``,
+       and a midpoint in each interval where the tables need one
    * - Load
      - Geometric from 0.5 fF to ``max_capacitance``, with the fewest points
-       that keep each load at most 1.9 times the one before it
+       that keep each load at most 1.9 times the one before it, and a
+       midpoint in each interval where the tables need one
    * - ``max_capacitance``
      - The least load, over every sensitizing state of every input, at which
        the larger output transition reaches the output pin's
-       ``max_transition`` at the middle slew (index 4 of 8), found by the
-       session itself to within 0.1 %
+       ``max_transition`` at the middle slew (index 4 of the 8 geometric
+       slews), found by the session itself to within 0.1 %
 
-All arcs of an output share one grid. Before a table is written, the
-midpoint of every load interval is simulated at the slowest slew in every
-state. Where the mean of its two neighbours misses the table's value at the
-midpoint (the slowest state's for an arc without ``when``) by more than 5 % or
-2 ps, whichever is larger, the midpoint becomes a load at every slew and in
-every state, and the new intervals are checked in turn. After four rounds with a miss the cell fails. Grid values are rounded to
-six significant digits before they are simulated, so the written index is the
-simulated one.
+All arcs of an output share one grid. Before a table is written, both axes
+are checked between their points. A midpoint is simulated in every state, and
+it misses when the mean of its two neighbours differs from the table's value
+there (the slowest state's for an arc without ``when``) by more than 5 % or
+2 ps, whichever is larger, for a delay or a transition of either output edge.
 
-In the ``make libs`` run of 2026-12-19 (``build/char/*/tt/runs.log``), hd
-``inv_8`` needed 14 loads up to 1.1353 pF and hdll ``inv_8`` 13 loads up to
-0.7943 pF. The midpoint sweep added no load in either kit.
+The loads are checked first, along the slowest-slew row. A load midpoint that
+misses becomes a load at every slew. The slews are checked next, at every
+load: the midpoint of each slew interval is simulated over the whole load
+axis, and a midpoint that misses at any load becomes a slew, whose runs are
+its row. On each axis the new intervals are checked in turn, and after four
+rounds with a miss the cell fails. Grid values are rounded to six significant
+digits before they are simulated, so the written index is the simulated one.
+
+In the ``make libs`` run of 2026-12-21 (``build/char/*/tt/runs.log``), the
+slew check added 1.1166 ns, between 0.733198 and 1.5 ns, to hd ``inv_8``,
+``nand2_1`` and ``xnor2_1`` and to hdll ``inv_8`` and ``nand2_1``, whose
+falling delays bend there. Every other cell kept the 8 geometric slews. hd
+``inv_8`` has 14 loads up to 1.1353 pF and hdll ``inv_8`` 13 loads up to
+0.7943 pF, and the load check added no load in either kit.
+
+``Evidence.TablesBetweenGridPoints`` judges the committed full libraries at
+points that the characterisation never simulated: the geometric middle of
+every slew interval crossed with the geometric middle of every load interval,
+for every table of every combinational arc. Each state that the arc holds is
+run directly in ngspice, one session a cell with every state side by side,
+and the table must lie within 5 % or 2 ps of the slowest state's delay and of
+that state's transition. The bench also runs four grid points a cell, around
+the middle load in the slowest slew interval. Its longest time step is 5 ps,
+because the characteriser's step of a hundredth of the window puts slow
+crossings 0.2 to 0.3 ps early. In its run of 2026-12-21 on the libraries of
+that ``make libs`` run, the worst of 5,432 hd values between grid points was
+``inv_8`` A ``cell_fall`` at 0.5126 ns and 13.15 fF, 2.38 ps of 2.44 ps
+allowed, and the worst of 5,132 hdll values was ``inv_8`` A ``cell_fall`` at
+0.5126 ns and 7.93 fF, 1.80 ps of 2 ps. On the grid the tables lay within
+0.17 ps (hd) and 0.29 ps (hdll) of the bench.
 
 Screening side states
 ~~~~~~~~~~~~~~~~~~~~~
@@ -647,9 +673,10 @@ delay-window value, and ``capacitance.csv`` keeps both.
    * - Attribute
      - Value
    * - ``rise_capacitance``, ``fall_capacitance``
-     - Switching value at the middle grid point (slew index 4, load index
-       ``loads / 2``), in the sensitizing state whose delay, for the output
-       edge that this input edge causes, is greatest there
+     - Switching value at the middle grid point (the middle of the 8
+       geometric slews, load index ``loads / 2``), in the sensitizing state
+       whose delay, for the output edge that this input edge causes, is
+       greatest there
    * - ``capacitance``
      - Mean of the two
    * - ``rise_capacitance_range``, ``fall_capacitance_range``
@@ -896,7 +923,7 @@ ends with it. Each kit's section gives, for each launch, every stage's delay
 and output slew from OpenSTA beside ngspice, the delay of the net after it,
 and the delay that the kit's own library gives for the same stage.
 
-.. list-table:: Path delay, ``make path-report`` at ea6c26d (2026-12-20)
+.. list-table:: Path delay, ``make path-report`` at 7b4aed2 (2026-12-21)
    :header-rows: 1
 
    * - Kit
@@ -987,7 +1014,10 @@ Checks
        clamp; ``max_capacitance`` against a direct run; one model load a
        session; the table of an arc without ``when`` against one direct run
        of each sensitizing state at one grid point, to show that it holds
-       the slowest; both edges of each disable table at its middle slew
+       the slowest; the delay and transition tables of every combinational
+       arc of both committed full libraries between grid points (R10: 5 %
+       or 2 ps, worst case, see "The grid"); both edges of each disable
+       table at its middle slew
        against a simulation of its own, whose current waveform is read back
        and whose crossing is found by the test (3 % or 2 ps), with the two
        edges apart there; a three-state output's
