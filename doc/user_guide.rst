@@ -575,12 +575,13 @@ its row. On each axis the new intervals are checked in turn, and after four
 rounds with a miss the cell fails. Grid values are rounded to six significant
 digits before they are simulated, so the written index is the simulated one.
 
-In the ``make libs`` run of 2026-12-21 (``build/char/*/tt/runs.log``), the
-slew check added 1.1166 ns, between 0.733198 and 1.5 ns, to hd ``inv_8``,
-``nand2_1`` and ``xnor2_1`` and to hdll ``inv_8`` and ``nand2_1``, whose
-falling delays bend there. Every other cell kept the 8 geometric slews. hd
-``inv_8`` has 14 loads up to 1.1353 pF and hdll ``inv_8`` 13 loads up to
-0.7943 pF, and the load check added no load in either kit.
+In the ``make libs`` run at 7c6fed4 (2026-12-21,
+``build/char/*/tt/runs.log``), the slew check added 1.1166 ns, between
+0.733198 and 1.5 ns, to hd ``inv_8``, ``nand2_1`` and ``xnor2_1`` and to hdll
+``inv_8`` and ``nand2_1``, whose falling delays bend there. Every other cell
+kept the 8 geometric slews. hd ``inv_8`` has 14 loads up to 1.1353 pF and hdll
+``inv_8`` 13 loads up to 0.7943 pF, and the load check added no load in
+either kit.
 
 ``Evidence.TablesBetweenGridPoints`` judges the committed full libraries at
 points that the characterisation never simulated: the geometric middle of
@@ -591,10 +592,11 @@ and the table must lie within 5 % or 2 ps of the slowest state's delay and of
 that state's transition. The bench also runs four grid points a cell, around
 the middle load in the slowest slew interval. Its longest time step is 5 ps,
 because the characteriser's step of a hundredth of the window puts slow
-crossings 0.2 to 0.3 ps early. In its run of 2026-12-21 on the libraries of
-that ``make libs`` run, the worst of 5,432 hd values between grid points was
-``inv_8`` A ``cell_fall`` at 0.5126 ns and 13.15 fF, 2.38 ps of 2.44 ps
-allowed, and the worst of 5,132 hdll values was ``inv_8`` A ``cell_fall`` at
+crossings 0.2 to 0.3 ps early (hdll ``nand2_1`` at 1.05 ns and 0.67 fF
+against a 0.5 ps step, in a probe of 2026-12-21), and 5 ps lies within
+0.03 ps of that step. In the ``.ci/run`` at 7c6fed4 (2026-12-21), the worst
+of 5,432 hd values between grid points was ``inv_8`` A ``cell_fall`` at
+0.5126 ns and 13.15 fF, 2.38 ps of 2.44 ps allowed, and the worst of 5,132 hdll values was ``inv_8`` A ``cell_fall`` at
 0.5126 ns and 7.93 fF, 1.80 ps of 2 ps. On the grid the tables lay within
 0.17 ps (hd) and 0.29 ps (hdll) of the bench.
 
@@ -1085,32 +1087,34 @@ minutes on 2 cores.
      - Time
    * - ``tool``
      - the package check, configure and build
-     - 204 s
+     - 264 s
    * - ``unit``
      - ``ctest``
-     - 50 s
+     - 84 s
    * - ``extract``
      - ``signoff extract`` for both kits
-     - 5 s
+     - 7 s
    * - ``sample``
      - the CI sample of both kits, one kit a worker
-     - 224 s
+     - 471 s
    * - ``own-checks``
      - OpenSTA, Yosys, annotate, merge timing and ``chalk_evidence``
-     - 333 s
+     - 743 s
    * - ``path``
      - ``scripts/check-path`` on the committed libraries of both kits
-     - 28 s
+     - 30 s
    * - ``signoff``
      - ``signoff run`` on the four configurations and the evidence after it
-     - 57 s
+     - 60 s
 
-The times are those of ``.ci/run`` at d3b30a5 on a fresh clone with an empty
-``HOME``, held to 2 cores with ``taskset -c 0,1`` while other work ran on the
-machine's other cores (2026-12-20, 901 s in all). Of the ``signoff`` stage,
-the ``faults`` check of ``signoff/hdll-sample.toml`` took 21 s in that run.
-Of ``own-checks``, ``CheckPathRun.ReportThatDiffersFromTheRunFails`` runs the
-whole path once more on a copy of the project, 19 s of it.
+The times are those of ``.ci/run`` at 7c6fed4 on a fresh clone with an empty
+``HOME``, held to 2 cores with ``taskset -c 0,1`` while ``make libs`` ran on
+six of the machine's other cores (2026-12-21, 1,659 s in all). Of the
+``signoff`` stage, the ``faults`` check of ``signoff/hdll-sample.toml`` took
+21 s in that run. Of ``own-checks``, ``Evidence.TablesBetweenGridPoints`` took
+371 s (178 s hd, 193 s hdll), and
+``CheckPathRun.ReportThatDiffersFromTheRunFails``, which runs the whole path
+once more on a copy of the project, 20 s.
 
 The build compiles through ccache, into ``build/ccache``. Sign-off builds each
 planted fault in a copy of the project, configuring a ``build-fault`` folder
@@ -1130,9 +1134,9 @@ under ``env -i`` and ``taskset -c 4,5``, 2026-12-20), where the same check took
 
 ``make libs`` reproduces the committed libraries byte for byte. The command
 in a library's header leaves out ``--jobs``, because the worker count changes
-no number. ``make libs JOBS=6`` at 58ed544 wrote full libraries that differed
-from the committed ones (written with 5 workers) in that header line alone,
-and ``make libs JOBS=3`` at 8c28005 left every committed library, sample and
-measurement file equal under ``cmp`` to what the run with 6 workers had
-committed (2026-12-20, 1,190 s). The one file that it changed was
-``reports/capacitance.md``, which names the time of its run.
+no number. ``make libs JOBS=6`` at 7c6fed4, in a fresh clone held to six
+cores (2026-12-21, about 25 minutes beside a run of ``.ci/run``), left every
+committed library, timing view, sample and measurement file and
+``reports/twins.md`` equal under ``cmp``. The two files that it changed were
+``reports/capacitance.md`` and ``reports/path.md``, in the line that names
+the time or the commit of their run.
