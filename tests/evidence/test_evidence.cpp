@@ -3066,6 +3066,7 @@ TEST(BetweenPoints, MissingOrGarbledValueFails)
 
 // One state of one combinational arc of a cell, an instance of the cell's bench
 struct ArcState {
+    const liberty::Node* timing = nullptr;
     std::string pin;
     std::string when;
     std::string state;
@@ -3111,22 +3112,10 @@ public:
     {
         std::string instances;
         for (const auto& state : states_) {
-            std::string nets;
-            for (const auto& port : bench_.ports) {
-                auto side = state.sides.find(port);
-                auto supply = bench_.supplies.find(port);
-                if (port == state.pin)
-                    nets += "in ";
-                else if (port == bench_.output)
-                    nets += "out_" + state.name + " ";
-                else if (side != state.sides.end())
-                    nets += side->second ? "vpwr " : "vgnd ";
-                else if (supply != bench_.supplies.end())
-                    nets += supply->second == "primary_power" || supply->second == "nwell" ? "vpwr " : "vgnd ";
-                else
-                    throw std::runtime_error(bench_.cell + ": port " + port + " of " + bench_.netlist +
-                                             " is neither the pin, a side input, the output nor a supply");
-            }
+            std::map<std::string, std::string> pins = {{state.pin, "in"}, {bench_.output, "out_" + state.name}};
+            for (const auto& [side, high] : state.sides)
+                pins[side] = high ? "vpwr" : "vgnd";
+            std::string nets = port_nets(bench_, pins);
             instances += "X_" + state.name + " " + nets + bench_.cell + "\n";
             instances += "Cl_" + state.name + " out_" + state.name + " 0 1f\n";
         }
@@ -3372,6 +3361,7 @@ TEST_P(Evidence, TablesBetweenGridPoints)
             for (size_t index : plan->states) {
                 const auto& side = pin_states.sensitizing.at(index);
                 ArcState state;
+                state.timing = timing;
                 state.pin = pin;
                 state.when = when;
                 state.state = side.sides.empty() ? "" : characterise::when_text(side.sides, pin_states.sides);
@@ -3439,16 +3429,11 @@ TEST_P(Evidence, TablesBetweenGridPoints)
                         entry.what = cell + " " + state.pin + (state.when.empty() ? "" : " when " + state.when) +
                                      " " + edge + " at " + show(at.slew_ns) + " ns, " + show(at.load_pf * 1e3) +
                                      " fF" + (at.on_grid ? " (grid point)" : "");
-                        const liberty::Node* timing = nullptr;
-                        for (const auto* candidate : library.timings(cell, state.pin))
-                            if (timing_type(*candidate) == "combinational" &&
-                                (candidate->find_attribute("when") ? candidate->text("when") : "") == state.when)
-                                timing = candidate;
-                        ASSERT_TRUE(timing);
-                        entry.table_delay = liberty::bilinear(slews, loads, Library::table(*timing, "cell_" + edge),
-                                                              at.slew_ns, at.load_pf);
+                        entry.table_delay = liberty::bilinear(
+                            slews, loads, Library::table(*state.timing, "cell_" + edge), at.slew_ns, at.load_pf);
                         entry.table_transition = liberty::bilinear(
-                            slews, loads, Library::table(*timing, edge + "_transition"), at.slew_ns, at.load_pf);
+                            slews, loads, Library::table(*state.timing, edge + "_transition"), at.slew_ns,
+                            at.load_pf);
                         on_grid[key] = at.on_grid;
                     }
                     const EdgeTimes& measured = times[point][number];
