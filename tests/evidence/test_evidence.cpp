@@ -3075,11 +3075,18 @@ struct ArcState {
     std::string name;
 };
 
-// A point of the bench: slew in ns, load in pF, and whether it lies on the grid
+// Where a point of the bench lies in its grid cell
+enum class Placing {
+    grid,
+    geometric_middle,
+    low_load_middle,
+};
+
+// A point of the bench: slew in ns, load in pF, and its place
 struct BenchPoint {
     double slew_ns = 0;
     double load_pf = 0;
-    bool on_grid = false;
+    Placing placing = Placing::grid;
 };
 
 // Measured delay and transition of each output edge of one instance at one point, in ns
@@ -3271,7 +3278,7 @@ std::vector<std::vector<EdgeTimes>> read_canned(const std::string& from = "", co
     state.pin = "A";
     state.negative = true;
     state.name = "a_1_s0";
-    BetweenDeck deck(kit, library, bench, {state}, {{0.1, 0.01, false}});
+    BetweenDeck deck(kit, library, bench, {state}, {{0.1, 0.01, Placing::grid}});
     std::string log = "R 0 input in1=1.0e-10 in2=2.1e-09 start2=2e-09\n"
                       "R 0 a_1_s0 out1=1.3e-10 early1=1.2e-10 late1=1.5e-10 settle1=1e-05 "
                       "out2=2.15e-09 early2=2.13e-09 late2=2.17e-09 settle2=1.8\n";
@@ -3316,13 +3323,36 @@ TEST(BetweenDeck, OutputOffItsRailFails)
     EXPECT_THROW(read_canned("settle1=1e-05", "settle1=0.01801"), std::runtime_error);
 }
 
-// Geometric middle of each interval of an axis
-std::vector<double> interval_middles(const std::vector<double>& axis)
+// Point a fraction of the way through each interval of an axis, in log terms
+std::vector<double> interval_points(const std::vector<double>& axis, double fraction)
+{
+    std::vector<double> points;
+    for (size_t index = 0; index + 1 < axis.size(); ++index)
+        points.push_back(axis[index] * std::pow(axis[index + 1] / axis[index], fraction));
+    return points;
+}
+
+// Arithmetic middle of each interval of an axis
+std::vector<double> arithmetic_middles(const std::vector<double>& axis)
 {
     std::vector<double> middles;
     for (size_t index = 0; index + 1 < axis.size(); ++index)
-        middles.push_back(std::sqrt(axis[index] * axis[index + 1]));
+        middles.push_back((axis[index] + axis[index + 1]) / 2);
     return middles;
+}
+
+// Name of the place of a bench point in its grid cell
+std::string placing_name(Placing placing)
+{
+    switch (placing) {
+    case Placing::grid:
+        return "on the grid";
+    case Placing::geometric_middle:
+        return "at geometric middles";
+    case Placing::low_load_middle:
+        return "at slew middles, 0.4 through the loads";
+    }
+    throw std::invalid_argument("unknown place of a bench point");
 }
 
 TEST_P(Evidence, TablesBetweenGridPoints)
@@ -3331,10 +3361,12 @@ TEST_P(Evidence, TablesBetweenGridPoints)
     const Kit& kit = kit_facts(GetParam());
     Library library(full_library(kit.name));
     test::progress("judge every combinational arc of " + shown(library.path()) +
-                   " at the geometric middle of every slew and load interval");
+                   " inside every grid cell, at the geometric middle of both intervals and at the arithmetic"
+                   " middle of the slews 0.4 of the way through the loads");
 
-    // Plan one bench a cell: every state of every combinational arc, at every middle point and at
-    // the four corners of the last slew interval around the middle load
+    // Plan one bench a cell: every state of every combinational arc, at two points inside every
+    // grid cell and at the four corners of the last slew interval around the middle load. The
+    // second point lies where the errors of both axes add up against the least allowance.
     std::vector<BetweenDeck> decks;
     std::vector<std::vector<ArcState>> cell_states;
     std::vector<std::vector<BenchPoint>> cell_points;
@@ -3374,13 +3406,16 @@ TEST_P(Evidence, TablesBetweenGridPoints)
         auto slews = library.slews(cell);
         auto loads = library.loads(cell);
         std::vector<BenchPoint> points;
-        for (double slew : interval_middles(slews))
-            for (double load : interval_middles(loads))
-                points.push_back({slew, load, false});
+        for (double slew : interval_points(slews, 0.5))
+            for (double load : interval_points(loads, 0.5))
+                points.push_back({slew, load, Placing::geometric_middle});
+        for (double slew : arithmetic_middles(slews))
+            for (double load : interval_points(loads, 0.4))
+                points.push_back({slew, load, Placing::low_load_middle});
         size_t load = middle(loads.size());
         for (size_t slew : {slews.size() - 2, slews.size() - 1})
             for (size_t at : {load - 1, load})
-                points.push_back({slews[slew], loads[at], true});
+                points.push_back({slews[slew], loads[at], Placing::grid});
         total += states.size() * points.size();
         decks.emplace_back(kit, library, make_bench(kit, library, cell, extracted_netlist(kit.name, cell)), states,
                            points);
@@ -3411,7 +3446,7 @@ TEST_P(Evidence, TablesBetweenGridPoints)
     // Gather each arc's states at each point and output edge
     using Key = std::tuple<std::string, std::string, std::string, size_t, bool>;
     std::map<Key, BetweenPoint> judged;
-    std::map<Key, bool> on_grid;
+    std::map<Key, Placing> placings;
     for (size_t index = 0; index < decks.size(); ++index) {
         auto times = decks[index].read(folders[index]);
         const std::string& cell = decks[index].cell();
@@ -3428,13 +3463,13 @@ TEST_P(Evidence, TablesBetweenGridPoints)
                         std::string edge = rising ? "rise" : "fall";
                         entry.what = cell + " " + state.pin + (state.when.empty() ? "" : " when " + state.when) +
                                      " " + edge + " at " + show(at.slew_ns) + " ns, " + show(at.load_pf * 1e3) +
-                                     " fF" + (at.on_grid ? " (grid point)" : "");
+                                     " fF" + (at.placing == Placing::grid ? " (grid point)" : "");
                         entry.table_delay = liberty::bilinear(
                             slews, loads, Library::table(*state.timing, "cell_" + edge), at.slew_ns, at.load_pf);
                         entry.table_transition = liberty::bilinear(
                             slews, loads, Library::table(*state.timing, edge + "_transition"), at.slew_ns,
                             at.load_pf);
-                        on_grid[key] = at.on_grid;
+                        placings[key] = at.placing;
                     }
                     const EdgeTimes& measured = times[point][number];
                     entry.delays.push_back({state.state, measured.delay[rising ? 0 : 1]});
@@ -3445,8 +3480,7 @@ TEST_P(Evidence, TablesBetweenGridPoints)
     }
 
     // Judge every point, and give each table's worst
-    std::vector<characterise::Pair> between;
-    std::vector<characterise::Pair> grid;
+    std::map<Placing, std::vector<characterise::Pair>> placed;
     std::map<std::string, std::vector<characterise::Pair>> by_table;
     std::vector<std::string> misses;
     for (const auto& [key, point] : judged) {
@@ -3456,8 +3490,8 @@ TEST_P(Evidence, TablesBetweenGridPoints)
                           (std::get<2>(key).empty() ? "" : " when " + std::get<2>(key));
         for (const auto& [kind, pair] : {std::make_pair("cell_" + edge, verdict.delay),
                                          std::make_pair(edge + "_transition", verdict.transition)}) {
-            (on_grid.at(key) ? grid : between).push_back(pair);
-            if (!on_grid.at(key))
+            placed[placings.at(key)].push_back(pair);
+            if (placings.at(key) != Placing::grid)
                 by_table[arc + " " + kind].push_back(pair);
             if (table_misses(pair))
                 misses.push_back(kind + " of " + point.what + ": table " + show(pair.measured * 1e3) +
@@ -3474,14 +3508,14 @@ TEST_P(Evidence, TablesBetweenGridPoints)
     }
     for (const auto& miss : misses)
         test::progress("miss: " + miss);
-    auto worst_grid = characterise::worst_error(grid, table_fraction, table_floor);
-    auto worst = characterise::worst_error(between, table_fraction, table_floor);
     std::chrono::duration<double> seconds = std::chrono::steady_clock::now() - started;
-    test::progress(kit.name + " on the grid: " + std::to_string(grid.size()) + " values, worst " + worst_grid.what +
-                   ": " + show(worst_grid.error * 1e3) + " ps of " + show(worst_grid.allowed * 1e3) + " ps allowed");
-    test::progress(kit.name + " between grid points: " + std::to_string(between.size()) + " values, worst " +
-                   worst.what + ": " + show(worst.error * 1e3) + " ps of " + show(worst.allowed * 1e3) +
-                   " ps allowed; " + std::to_string(misses.size()) + " misses in all, " + show(seconds.count()) +
+    for (const auto& [placing, pairs] : placed) {
+        auto worst = characterise::worst_error(pairs, table_fraction, table_floor);
+        test::progress(kit.name + " " + placing_name(placing) + ": " + std::to_string(pairs.size()) +
+                       " values, worst " + worst.what + ": " + show(worst.error * 1e3) + " ps of " +
+                       show(worst.allowed * 1e3) + " ps allowed");
+    }
+    test::progress(kit.name + ": " + std::to_string(misses.size()) + " misses in all, " + show(seconds.count()) +
                    " s");
     EXPECT_TRUE(misses.empty()) << kit.name << ": " << misses.size() << " table values miss 5 % or 2 ps, the first "
                                 << misses.front();
