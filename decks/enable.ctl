@@ -28,6 +28,9 @@ foreach k {points}
   if step > window_now / 100
     let step = window_now / 100
   end
+  if step > {step_limit}
+    let step = {step_limit}
+  end
   alter @{source}[pulse] = [ {in_initial} {in_final} $&start1 $&ramp1_now $&ramp2_now $&width 1 ]
   alter @vrelease[pulse] = [ 0 1 $&t_close 1p 1p $&closed 1 ]
   alter cload = load_now

@@ -540,6 +540,12 @@ gives both output edges. Each edge has its own window, long enough for the
 output to settle; the output must lie within 1 % of the supply of its rail at
 the end of each window.
 
+A ``switching`` or ``enable`` transient steps at most a twentieth of the
+ramp, a hundredth of its window or 5 ps, whichever is least. The grid is
+checked on these runs, so they must be as fine as the bench's. On hd
+``inv_8``, a hundredth of the window alone left slow delays up to 1.5 ps and
+transitions up to 6 ps off the runs at 5 ps (a probe of 2026-12-21).
+
 The grid
 ~~~~~~~~
 
@@ -561,19 +567,28 @@ The grid
        ``max_transition`` at the middle slew (index 4 of the 8 geometric
        slews), found by the session itself to within 0.1 %
 
-All arcs of an output share one grid. Before a table is written, both axes
-are checked between their points. A midpoint is simulated in every state, and
-it misses when the mean of its two neighbours differs from the table's value
-there (the slowest state's for an arc without ``when``) by more than 5 % or
-2 ps, whichever is larger, for a delay or a transition of either output edge.
+All arcs of an output share one grid. Before a table is written, the grid is
+checked between its points. A point between grid points is simulated in every
+state, and it misses when the table's value there, interpolated from the grid,
+differs from the run (the slowest state's for an arc without ``when``) by more
+than 5 % or 2 ps, whichever is larger, for a delay or a transition of either
+output edge.
 
-The loads are checked first, along the slowest-slew row. A load midpoint that
-misses becomes a load at every slew. The slews are checked next, at every
-load: the midpoint of each slew interval is simulated over the whole load
-axis, and a midpoint that misses at any load becomes a slew, whose runs are
-its row. On each axis the new intervals are checked in turn, and after four
-rounds with a miss the cell fails. Grid values are rounded to six significant
-digits before they are simulated, so the written index is the simulated one.
+The loads are checked first, at the midpoint of each load interval along the
+slowest-slew row. A load midpoint that misses becomes a load at every slew.
+Then every grid cell, the rectangle between two neighbouring slews and two
+neighbouring loads, is checked at three points: the midpoint of its slew
+interval on each of its two loads, and its centre, the midpoint of both
+intervals, where the errors of the two axes add up. A cell whose slew midpoint
+misses gains that slew. A cell whose centre alone misses gains the midpoint of
+the axis with the larger share of the error. The slews' share is the error of
+the two slew midpoints, interpolated to the centre's load, and the loads'
+share is the rest. When several tables of a cell miss, the largest miss as a
+fraction of its bound decides. A new slew takes its runs from the slew
+midpoints as its row, and a new load is swept at every slew. The new cells are
+checked in turn, and after four rounds with a miss the cell fails. Grid values
+are rounded to six significant digits before they are simulated, so the
+written index is the simulated one.
 
 In the ``make libs`` run at 7c6fed4 (2026-12-21,
 ``build/char/*/tt/runs.log``), the slew check added 1.1166 ns, between
@@ -590,11 +605,9 @@ for every table of every combinational arc. Each state that the arc holds is
 run directly in ngspice, one session a cell with every state side by side,
 and the table must lie within 5 % or 2 ps of the slowest state's delay and of
 that state's transition. The bench also runs four grid points a cell, around
-the middle load in the slowest slew interval. Its longest time step is 5 ps,
-because the characteriser's step of a hundredth of the window puts slow
-crossings 0.2 to 0.3 ps early (hdll ``nand2_1`` at 1.05 ns and 0.67 fF
-against a 0.5 ps step, in a probe of 2026-12-21), and 5 ps lies within
-0.03 ps of that step. In the ``.ci/run`` at 7c6fed4 (2026-12-21), the worst
+the middle load in the slowest slew interval. Its longest time step is 5 ps, as the
+characteriser's is, and lies within 0.03 ps of a 0.5 ps step (hdll
+``nand2_1`` at 1.05 ns and 0.67 fF, in a probe of 2026-12-21). In the ``.ci/run`` at 7c6fed4 (2026-12-21), the worst
 of 5,432 hd values between grid points was ``inv_8`` A ``cell_fall`` at
 0.5126 ns and 13.15 fF, 2.38 ps of 2.44 ps allowed, and the worst of 5,132 hdll values was ``inv_8`` A ``cell_fall`` at
 0.5126 ns and 7.93 fF, 1.80 ps of 2 ps. On the grid the tables lay within
@@ -925,7 +938,7 @@ ends with it. Each kit's section gives, for each launch, every stage's delay
 and output slew from OpenSTA beside ngspice, the delay of the net after it,
 and the delay that the kit's own library gives for the same stage.
 
-.. list-table:: Path delay, ``make path-report`` at 7b4aed2 (2026-12-21)
+.. list-table:: Path delay, ``make path-report`` at NEWCOMMIT (2026-12-21)
    :header-rows: 1
 
    * - Kit
@@ -936,36 +949,36 @@ and the delay that the kit's own library gives for the same stage.
      - Kit library, as shipped
    * - hd
      - rise
-     - 1221.2
+     - 1221.0
      - 1210.8
-     - +0.86 %
+     - +0.85 %
      - -4.65 %
    * - hd
      - fall
-     - 955.3
+     - 955.0
      - 978.0
-     - -2.31 %
+     - -2.35 %
      - -5.05 %
    * - hdll
      - rise
-     - 1374.0
+     - 1373.8
      - 1355.2
-     - +1.39 %
+     - +1.37 %
      - -6.53 %
    * - hdll
      - fall
-     - 1065.9
+     - 1065.5
      - 1092.3
-     - -2.42 %
+     - -2.45 %
      - -7.56 %
 
 The stages show where the remaining error lies. The largest is ``o211a_1``
-on the rising launch, +22.1 ps (hd) and +27.0 ps (hdll), and it comes from the
+on the rising launch, +21.9 ps (hd) and +26.9 ps (hdll), and it comes from the
 slew that OpenSTA carries out of ``xnor2_1`` (see below), which alone makes
-that stage 25.4 ps and 30.5 ps slower. Next is ``xnor2_1`` on the falling
-launch, -12.8 ps (hd) and -17.3 ps (hdll), where the slew that reaches it from
-``mux2i_1`` is 11.9 % and 12.7 % faster in OpenSTA than in ngspice. Every
-other stage lies within 7 ps. ``ebufn_2`` is 7.0 and 4.4 ps fast on hd. Timed
+that stage 25.4 ps and 30.6 ps slower. Next is ``xnor2_1`` on the falling
+launch, -12.9 ps (hd) and -17.3 ps (hdll), where the slew that reaches it from
+``mux2i_1`` is 12.00 % and 12.85 % faster in OpenSTA than in ngspice. Every
+other stage lies within 7.1 ps. ``ebufn_2`` is 7.1 and 4.4 ps fast on hd. Timed
 with the signed-off library instead of the view, the same scripts gave it
 40.4 and 18.5 ps slow and the hd rising path 4.78 % slow (2026-12-20).
 

@@ -67,6 +67,7 @@ std::string filled_deck(const std::string& name, const BlockSetup& setup)
     fields["windows"] = "4e-10 5e-10 5e-10";
     fields["loads"] = "5e-16 1e-15 1e-15";
     fields["points"] = "0 1";
+    fields["step_limit"] = "5e-12";
     return fill_file(std::string(CHALK_SOURCE_DIR) + "/decks/" + name, fields);
 }
 
@@ -180,6 +181,8 @@ TEST(Blocks, FillsEveryDeck)
 
     // Keep the title lines
     auto first_line = [](const std::string& text) { return text.substr(0, text.find('\n')); };
+    // Cap the step of the timed transient
+    EXPECT_TRUE(contains(filled_deck("switching.ctl", select_setup()), "if step > 5e-12\n    let step = 5e-12\n"));
     EXPECT_EQ(first_line(filled_deck("switching.ctl", select_setup())),
               "* Switching sweep of small_mux2i_x1, S to Y: a rising and a falling input edge a transient");
     EXPECT_EQ(first_line(filled_deck("held.ctl", select_setup())),
@@ -267,8 +270,10 @@ TEST(Blocks, EnableDeckHoldsAndReleases)
     fields["points"] = "0 1";
     fields["off_time"] = "1e-10";
     fields["hold_time"] = "1.5e-09";
+    fields["step_limit"] = "5e-12";
     std::string deck = fill_file(std::string(CHALK_SOURCE_DIR) + "/decks/enable.ctl", fields);
     EXPECT_FALSE(contains(deck, "{"));
+    EXPECT_TRUE(contains(deck, "if step > 5e-12\n    let step = 5e-12\n"));
 
     // Disable on TE_B's rise, hold Z low (the far rail from A high), and open the switch half the lead before
     // the enabling fall

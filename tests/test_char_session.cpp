@@ -427,7 +427,7 @@ TEST(CellRunGrid, BendBetweenTheSlowestSlewsAddsOneSlew)
                  ", " + std::to_string(rise[added + 1][load] * 1e12) + " ps");
     EXPECT_TRUE(misses((rise[added - 1][0] + rise[added + 1][0]) / 2, rise[added][0]));
     std::string session = chalk::test::read_text(folder.file("session.ctl"));
-    EXPECT_TRUE(contains(session, "-A-slew-midpoints")) << "no block of slew midpoints";
+    EXPECT_TRUE(contains(session, "-A-cell-midpoints")) << "no block of cell midpoints";
 }
 
 TEST(CellRunGrid, StepAcrossSlewsFailsTheCell)
@@ -440,12 +440,12 @@ TEST(CellRunGrid, StepAcrossSlewsFailsTheCell)
         ADD_FAILURE() << "a delay that steps between two slews was written";
     } catch (const MeasureError& error) {
         progress(error.what());
-        EXPECT_TRUE(contains(error.what(), "still misses between slews after 4 rounds")) << error.what();
+        EXPECT_TRUE(contains(error.what(), "still misses inside grid cells after 4 rounds")) << error.what();
     }
     std::string session = chalk::test::read_text(folder.file("session.ctl"));
     size_t blocks = 0;
-    for (size_t at = session.find("-slew-midpoints"); at != std::string::npos;
-         at = session.find("-slew-midpoints", at + 1))
+    for (size_t at = session.find("-cell-midpoints"); at != std::string::npos;
+         at = session.find("-cell-midpoints", at + 1))
         ++blocks;
     EXPECT_EQ(blocks, 4u);
 }

@@ -254,3 +254,166 @@ TEST(Grid, MidpointWithMismatchedStatesFails)
     EXPECT_THROW(midpoint_misses({first, first}, {centre(150, 55)}), std::invalid_argument);
     EXPECT_THROW(midpoint_misses({centre(150, 55)}, {centre(150, 55)}), std::invalid_argument);
 }
+
+// Grid cells judged with the errors of both axes together
+
+namespace {
+
+// One state of a grid cell in ps: the corners [slew][load], the slew midpoints on both loads, and the centre
+struct CellValues {
+    double corners[2][2];
+    double edges[2];
+    double centre;
+};
+
+std::vector<std::vector<double>> seconds(std::vector<std::vector<double>> values)
+{
+    for (auto& row : values)
+        for (double& value : row)
+            value *= 1e-12;
+    return values;
+}
+
+StateTable corner_table(const CellValues& cell, const CellValues* transition = nullptr)
+{
+    StateTable table;
+    table.delay = seconds({{cell.corners[0][0], cell.corners[0][1]}, {cell.corners[1][0], cell.corners[1][1]}});
+    if (transition)
+        table.transition = corner_table(*transition).delay;
+    return table;
+}
+
+StateTable edge_table(const CellValues& cell, const CellValues* transition = nullptr)
+{
+    StateTable table;
+    table.delay = seconds({{cell.edges[0], cell.edges[1]}});
+    if (transition)
+        table.transition = edge_table(*transition).delay;
+    return table;
+}
+
+StateTable centre_table(const CellValues& cell, const CellValues* transition = nullptr)
+{
+    StateTable table;
+    table.delay = seconds({{cell.centre}});
+    if (transition)
+        table.transition = centre_table(*transition).delay;
+    return table;
+}
+
+CellVerdict judge_cell(const std::vector<CellValues>& states)
+{
+    std::vector<StateTable> corners, edges, centres;
+    for (const auto& state : states) {
+        corners.push_back(corner_table(state));
+        edges.push_back(edge_table(state));
+        centres.push_back(centre_table(state));
+    }
+    return cell_split(corners, edges, centres, 0.5, 0.5);
+}
+
+// A flat cell of 10 ps whose slew midpoints read SLEW_ERROR fast and whose centre reads
+// SLEW_ERROR + LOAD_ERROR fast, against the 2 ps floor
+CellValues flat_cell(double slew_error, double load_error)
+{
+    return {{{10, 10}, {10, 10}}, {10 + slew_error, 10 + slew_error}, 10 + slew_error + load_error};
+}
+
+} // namespace
+
+TEST(CellSplit, CentreJustPastTheBoundSplitsTheLoads)
+{
+    EXPECT_EQ(judge_cell({flat_cell(0, 1.999)}).split, Split::none);
+    EXPECT_EQ(judge_cell({flat_cell(0, 2.001)}).split, Split::load);
+    EXPECT_EQ(judge_cell({flat_cell(0, -2.001)}).split, Split::load);
+    EXPECT_NEAR(judge_cell({flat_cell(0, 2.001)}).ratio, 1.0005, 1e-9);
+}
+
+TEST(CellSplit, SlewMidpointJustPastTheBoundSplitsTheSlews)
+{
+    // Miss on one load only, with the centre inside its bound
+    CellValues cell{{{10, 10}, {10, 10}}, {10, 12.001}, 11};
+    EXPECT_EQ(judge_cell({cell}).split, Split::slew);
+    cell.edges[1] = 11.999;
+    EXPECT_EQ(judge_cell({cell}).split, Split::none);
+    std::swap(cell.edges[0], cell.edges[1]);
+    cell.edges[0] = 12.001;
+    EXPECT_EQ(judge_cell({cell}).split, Split::slew);
+}
+
+TEST(CellSplit, LargerShareChoosesTheAxis)
+{
+    // Pass on both axes alone and miss by their sum at the centre, in either order
+    EXPECT_EQ(judge_cell({flat_cell(1.2, 1.0)}).split, Split::slew);
+    EXPECT_EQ(judge_cell({flat_cell(1.0, 1.2)}).split, Split::load);
+    EXPECT_EQ(judge_cell({flat_cell(-1.2, -1.0)}).split, Split::slew);
+    EXPECT_EQ(judge_cell({flat_cell(-1.0, -1.2)}).split, Split::load);
+}
+
+TEST(CellSplit, SlewShareIsTakenAcrossToTheCentre)
+{
+    // Read 0.4 ps fast on the light load and 1.8 ps on the heavy one: 1.1 ps at the centre's load,
+    // so the 1.3 ps left of a 2.4 ps centre error is the loads'
+    CellValues cell{{{10, 10}, {10, 10}}, {10.4, 11.8}, 12.4};
+    EXPECT_EQ(judge_cell({cell}).split, Split::load);
+    cell.centre = 12.1;
+    EXPECT_EQ(judge_cell({cell}).split, Split::slew);
+}
+
+TEST(CellSplit, WorstErrorDecidesBetweenDelayAndTransition)
+{
+    // Miss the delay on its loads by 1.2 of the bound, and the transition on its slews by 1.1
+    CellValues delay = flat_cell(0.4, 2.0);
+    CellValues transition = flat_cell(1.8, 0.4);
+    auto verdict = [&] {
+        return cell_split({corner_table(delay, &transition)}, {edge_table(delay, &transition)},
+                          {centre_table(delay, &transition)}, 0.5, 0.5);
+    };
+    EXPECT_EQ(verdict().split, Split::load);
+    EXPECT_NEAR(verdict().ratio, 1.2, 1e-9);
+
+    // Swap the sizes
+    delay = flat_cell(0.4, 1.8);
+    transition = flat_cell(2.0, 0.4);
+    EXPECT_EQ(verdict().split, Split::slew);
+    EXPECT_NEAR(verdict().ratio, 1.2, 1e-9);
+}
+
+TEST(CellSplit, SlowestStateAtEachPointInEitherOrder)
+{
+    // Judge the slower state, which misses by 2.5 ps; the faster one holds
+    CellValues fast = flat_cell(0, 0);
+    CellValues slow = {{{20, 20}, {20, 20}}, {20, 20}, 22.5};
+    EXPECT_EQ(judge_cell({fast, slow}).split, Split::load);
+    EXPECT_EQ(judge_cell({slow, fast}).split, Split::load);
+    slow.centre = 21.9;
+    EXPECT_EQ(judge_cell({fast, slow}).split, Split::none);
+    EXPECT_EQ(judge_cell({slow, fast}).split, Split::none);
+
+    // Let the faster state miss by 3 ps, which the table does not hold
+    fast = flat_cell(0, 3);
+    EXPECT_EQ(judge_cell({fast, slow}).split, Split::none);
+    EXPECT_EQ(judge_cell({slow, fast}).split, Split::none);
+}
+
+TEST(CellSplit, MissingOrGarbledInputFails)
+{
+    CellValues cell = flat_cell(0, 0);
+    StateTable corners = corner_table(cell);
+    StateTable edges = edge_table(cell);
+    StateTable centre = centre_table(cell);
+    EXPECT_THROW(cell_split({corners}, {edges}, {}, 0.5, 0.5), std::invalid_argument);
+    EXPECT_THROW(cell_split({}, {}, {}, 0.5, 0.5), std::runtime_error);
+    EXPECT_THROW(cell_split({edges}, {edges}, {centre}, 0.5, 0.5), std::invalid_argument);
+    EXPECT_THROW(cell_split({corners}, {corners}, {centre}, 0.5, 0.5), std::invalid_argument);
+    EXPECT_THROW(cell_split({corners}, {edges}, {corners}, 0.5, 0.5), std::invalid_argument);
+    EXPECT_THROW(cell_split({corners}, {edges}, {centre}, 0, 0.5), std::invalid_argument);
+    EXPECT_THROW(cell_split({corners}, {edges}, {centre}, 0.5, 1), std::invalid_argument);
+    EXPECT_THROW(cell_split({corners}, {edges}, {centre}, NAN, 0.5), std::invalid_argument);
+
+    // Refuse a transition at some points only, and a value that is not a number
+    StateTable with_transition = corner_table(cell, &cell);
+    EXPECT_THROW(cell_split({with_transition}, {edges}, {centre}, 0.5, 0.5), std::invalid_argument);
+    centre.delay[0][0] = NAN;
+    EXPECT_THROW(cell_split({corners}, {edges}, {centre}, 0.5, 0.5), std::runtime_error);
+}

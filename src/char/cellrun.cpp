@@ -5,6 +5,7 @@
 #include "template.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -17,6 +18,10 @@ namespace {
 
 // Time before the first edge, so that the operating point settles
 constexpr double lead_time = 20e-12;
+
+// Longest time step of a transient that times an output. The grid is checked on these runs, and
+// a hundredth of a slow window alone leaves crossings tenths of a picosecond early.
+constexpr double switching_step_limit = 5e-12;
 
 // Most rounds of the midpoint sweep before the cell fails
 constexpr int midpoint_rounds = 4;
@@ -160,6 +165,50 @@ bool midpoint_misses(const std::vector<StateTable>& neighbours, const std::vecto
         throw std::invalid_argument("a midpoint and its neighbours differ in having transitions");
     return !sides.transition.empty() &&
            misses((sides.transition[0][0] + sides.transition[0][1]) / 2, centre.transition[0][0]);
+}
+
+CellVerdict cell_split(const std::vector<StateTable>& corners, const std::vector<StateTable>& edges,
+                       const std::vector<StateTable>& centres, double slew_share, double load_share)
+{
+    if (corners.size() != edges.size() || corners.size() != centres.size())
+        throw std::invalid_argument("a grid cell needs the same states at its corners, edges and centre");
+    if (!(slew_share > 0 && slew_share < 1 && load_share > 0 && load_share < 1))
+        throw std::invalid_argument("a grid cell's midpoint lies outside it");
+    CombinedTable corner = slowest_state(corners);
+    CombinedTable edge = slowest_state(edges);
+    CombinedTable centre = slowest_state(centres);
+    auto shaped = [](const CombinedTable& table, size_t rows, size_t columns) {
+        return table.delay.size() == rows && table.delay[0].size() == columns;
+    };
+    if (!shaped(corner, 2, 2) || !shaped(edge, 1, 2) || !shaped(centre, 1, 1))
+        throw std::invalid_argument("a grid cell is judged on 2 by 2 corners, 1 by 2 edges and one centre");
+    if (corner.transition.empty() != edge.transition.empty() || corner.transition.empty() != centre.transition.empty())
+        throw std::invalid_argument("a grid cell's points differ in having transitions");
+
+    // Interpolate each quantity along the slews on both loads, then across to the centre
+    CellVerdict verdict;
+    auto judge = [&](const std::vector<std::vector<double>>& corners_of, const std::vector<std::vector<double>>& edges_of,
+                     double centre_value) {
+        double low = corners_of[0][0] + slew_share * (corners_of[1][0] - corners_of[0][0]);
+        double high = corners_of[0][1] + slew_share * (corners_of[1][1] - corners_of[0][1]);
+        for (int side = 0; side < 2; ++side) {
+            double ratio = miss_ratio(side == 0 ? low : high, edges_of[0][side]);
+            if (ratio > verdict.ratio)
+                verdict = {ratio > 1 ? Split::slew : Split::none, ratio};
+        }
+        double interpolated = low + load_share * (high - low);
+        double ratio = miss_ratio(interpolated, centre_value);
+        if (ratio > verdict.ratio) {
+            double slew_part = (low - edges_of[0][0]) + load_share * ((high - edges_of[0][1]) - (low - edges_of[0][0]));
+            double load_part = (interpolated - centre_value) - slew_part;
+            Split axis = std::fabs(slew_part) >= std::fabs(load_part) ? Split::slew : Split::load;
+            verdict = {ratio > 1 ? axis : Split::none, ratio};
+        }
+    };
+    judge(corner.delay, edge.delay, centre.delay[0][0]);
+    if (!corner.transition.empty())
+        judge(corner.transition, edge.transition, centre.transition[0][0]);
+    return verdict;
 }
 
 double library_transition(const SwitchingResult& result)
@@ -343,6 +392,7 @@ Fields CellRun::sweep_fields(const BlockSetup& setup, const std::vector<double>&
     fields["ramps2"] = join(ramps2);
     fields["windows"] = join(windows);
     fields["points"] = indexes(slews.size());
+    fields["step_limit"] = spice_number(switching_step_limit);
     return fields;
 }
 
@@ -945,87 +995,141 @@ void CellRun::add_midpoint_loads(CellResult& result)
     }
 }
 
-void CellRun::add_midpoint_slews(CellResult& result)
+Split CellRun::cell_misses(const CellResult& result, size_t slew, size_t load) const
 {
-    std::set<double> checked;
+    double slew_middle = round_significant((result.slews[slew] + result.slews[slew + 1]) / 2);
+    double load_middle = round_significant((result.loads[load] + result.loads[load + 1]) / 2);
+    double slew_share = (slew_middle - result.slews[slew]) / (result.slews[slew + 1] - result.slews[slew]);
+    double load_share = (load_middle - result.loads[load]) / (result.loads[load + 1] - result.loads[load]);
+    std::pair<double, double> centre{slew_middle, load_middle};
+    std::pair<double, double> low{slew_middle, result.loads[load]};
+    std::pair<double, double> high{slew_middle, result.loads[load + 1]};
+
+    // Judge each arc and output edge on its swept states, and split where the worst miss says
+    CellVerdict worst;
+    for (size_t arc = 0; arc < spec_.arcs.arcs.size(); ++arc) {
+        if (!arc_failures_[arc].empty())
+            continue;
+        for (bool rising : {true, false}) {
+            std::vector<StateTable> corners;
+            std::vector<StateTable> edges;
+            std::vector<StateTable> centres;
+            for (const Probe& probe : probes_) {
+                int edge = edge_of(probe, rising);
+                if (probe.arc != arc || edge < 0 || !swept(probe))
+                    continue;
+                auto at = [&](size_t row, size_t column) {
+                    return &probe.grid.at({slew + row, result.loads[load + column]});
+                };
+                corners.push_back(edge_table({{at(0, 0), at(0, 1)}, {at(1, 0), at(1, 1)}}, edge));
+                edges.push_back(edge_table({{&probe.inside.at(low), &probe.inside.at(high)}}, edge));
+                centres.push_back(edge_table({{&probe.inside.at(centre)}}, edge));
+            }
+            if (corners.empty())
+                continue;
+            CellVerdict verdict = cell_split(corners, edges, centres, slew_share, load_share);
+            if (verdict.ratio > worst.ratio)
+                worst = verdict;
+        }
+    }
+    return worst.split;
+}
+
+void CellRun::add_cell_midpoints(CellResult& result)
+{
+    using Cell = std::array<double, 4>;
+    std::set<Cell> checked;
+    auto cell_of = [&](size_t slew, size_t load) {
+        return Cell{result.slews[slew], result.slews[slew + 1], result.loads[load], result.loads[load + 1]};
+    };
+    auto middle_of = [](const std::vector<double>& axis, size_t index) {
+        return round_significant((axis[index] + axis[index + 1]) / 2);
+    };
     for (int round = 0;; ++round) {
-        std::vector<double> middles = open_midpoints(result.slews, checked);
-        if (middles.empty())
+        std::vector<std::pair<size_t, size_t>> open;
+        for (size_t slew = 0; slew + 1 < result.slews.size(); ++slew)
+            for (size_t load = 0; load + 1 < result.loads.size(); ++load)
+                if (!checked.count(cell_of(slew, load)))
+                    open.push_back({slew, load});
+        if (open.empty())
             return;
         if (round == midpoint_rounds)
-            throw MeasureError(spec_.name + ": interpolation still misses between slews after " +
+            throw MeasureError(spec_.name + ": interpolation still misses inside grid cells after " +
                                std::to_string(midpoint_rounds) + " rounds of added points; see " + folder_);
 
-        // Simulate every midpoint at every load in every state, which is the whole row if it is kept
-        Points points;
-        std::vector<double> windows;
-        for (double slew : middles)
-            for (double load : result.loads) {
-                points.push_back({slew, load});
-                windows.push_back(window(slew, load));
-            }
-        std::map<size_t, std::vector<SwitchingResult>> measured;
-        for (size_t index = 0; index < probes_.size(); ++index) {
-            if (!swept(probes_[index]))
+        // Simulate the midpoint of every open cell and its slew midpoints on both loads, once each
+        std::set<std::pair<double, double>> wanted;
+        for (const auto& [slew, load] : open) {
+            double slew_middle = middle_of(result.slews, slew);
+            wanted.insert({slew_middle, result.loads[load]});
+            wanted.insert({slew_middle, result.loads[load + 1]});
+            wanted.insert({slew_middle, middle_of(result.loads, load)});
+        }
+        for (auto& probe : probes_) {
+            if (!swept(probe))
                 continue;
-            auto runs = switching(probes_[index], points, windows, "slew-midpoints");
+            Points points;
+            std::vector<double> windows;
+            for (const auto& point : wanted)
+                if (!probe.inside.count(point)) {
+                    points.push_back(point);
+                    windows.push_back(window(point.first, point.second));
+                }
+            if (points.empty())
+                continue;
+            auto runs = switching(probe, points, windows, "cell-midpoints");
             if (runs)
-                measured[index] = *runs;
+                for (size_t index = 0; index < points.size(); ++index)
+                    probe.inside[points[index]] = (*runs)[index];
         }
 
-        // Judge each written table at each load of each midpoint against the mean of its neighbours
-        std::vector<size_t> added;
-        for (size_t middle = 0; middle < middles.size(); ++middle) {
-            size_t lower = static_cast<size_t>(
-                std::prev(std::upper_bound(result.slews.begin(), result.slews.end(), middles[middle])) -
-                result.slews.begin());
-            bool miss = false;
-            for (size_t load = 0; load < result.loads.size() && !miss; ++load) {
-                std::map<size_t, Interval> runs;
-                for (const auto& [index, centres] : measured) {
-                    const Probe& probe = probes_[index];
-                    if (active(probe))
-                        runs[index] = {&probe.grid.at({lower, result.loads[load]}),
-                                       &probe.grid.at({lower + 1, result.loads[load]}),
-                                       &centres[middle * result.loads.size() + load]};
-                }
-                miss = interval_misses(runs);
-            }
-            if (miss)
-                added.push_back(middle);
+        // Judge every open cell, and gather the slew and load intervals to split
+        std::set<size_t> split_slews;
+        std::set<size_t> split_loads;
+        for (const auto& [slew, load] : open) {
+            Split split = cell_misses(result, slew, load);
+            if (split == Split::slew)
+                split_slews.insert(slew);
+            else if (split == Split::load)
+                split_loads.insert(load);
             else
-                checked.insert(result.slews[lower]);
+                checked.insert(cell_of(slew, load));
         }
-        if (added.empty())
+        if (split_slews.empty() && split_loads.empty())
             return;
 
-        // Renumber every run for the new slews, then keep the missed midpoints as whole rows
+        // Renumber every run for the new slews, then add the new loads
         std::vector<double> slews = result.slews;
-        for (size_t middle : added)
-            slews.push_back(middles[middle]);
+        for (size_t slew : split_slews)
+            slews.push_back(middle_of(result.slews, slew));
         std::sort(slews.begin(), slews.end());
-        auto renumbered = [&](size_t old_index) {
-            return static_cast<size_t>(std::lower_bound(slews.begin(), slews.end(), result.slews[old_index]) -
-                                       slews.begin());
-        };
         for (auto& probe : probes_) {
             std::map<std::pair<size_t, double>, SwitchingResult> grid;
-            for (auto& [key, run] : probe.grid)
-                grid[{renumbered(key.first), key.second}] = run;
+            for (auto& [key, run] : probe.grid) {
+                auto row = std::lower_bound(slews.begin(), slews.end(), result.slews[key.first]) - slews.begin();
+                grid[{static_cast<size_t>(row), key.second}] = run;
+            }
             probe.grid = std::move(grid);
         }
-        for (auto& [index, runs] : measured) {
-            if (!active(probes_[index]))
-                continue;
-            for (size_t middle : added) {
-                size_t row = static_cast<size_t>(std::lower_bound(slews.begin(), slews.end(), middles[middle]) -
-                                                 slews.begin());
-                for (size_t load = 0; load < result.loads.size(); ++load)
-                    probes_[index].grid[{row, result.loads[load]}] = runs[middle * result.loads.size() + load];
-            }
-        }
+        for (size_t load : split_loads)
+            result.loads.push_back(middle_of(result.loads, load));
+        std::sort(result.loads.begin(), result.loads.end());
         result.slews = slews;
-        result.slews_added += static_cast<int>(added.size());
+        result.slews_added += static_cast<int>(split_slews.size());
+        result.loads_added += static_cast<int>(split_loads.size());
+
+        // Take the new grid points from the runs inside the cells, and sweep the rest
+        for (auto& probe : probes_) {
+            if (!swept(probe))
+                continue;
+            for (size_t row = 0; row < result.slews.size(); ++row)
+                for (double load : result.loads) {
+                    auto found = probe.inside.find({result.slews[row], load});
+                    if (found != probe.inside.end() && !probe.grid.count({row, load}))
+                        probe.grid[{row, load}] = found->second;
+                }
+        }
+        sweep_grid(result.slews, result.slews.size(), result.loads, "added-points");
     }
 }
 
@@ -1278,7 +1382,7 @@ CellResult CellRun::run()
     // and slew intervals that do so at any load
     sweep_grid(result.slews, result.slews.size(), result.loads, "grid");
     add_midpoint_loads(result);
-    add_midpoint_slews(result);
+    add_cell_midpoints(result);
 
     // Time each disable over the slews alone, since the held output takes the load out of it
     sweep_disables(result.slews);

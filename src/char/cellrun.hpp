@@ -116,6 +116,15 @@ struct SwitchingResult {
     bool driven[2] = {true, true};
 };
 
+// Axis on which a grid cell needs a midpoint, if any, and its worst error as a
+// fraction of 5 % or 2 ps
+enum class Split { none, slew, load };
+
+struct CellVerdict {
+    Split split = Split::none;
+    double ratio = 0;
+};
+
 class CellRun {
 public:
     CellRun(CellSpec spec, Condition condition, Thresholds thresholds, std::string decks, std::string folder);
@@ -138,6 +147,9 @@ private:
         bool dropped = false;
         std::map<std::pair<std::size_t, double>, SwitchingResult> grid;
         std::vector<SwitchingResult> held;
+
+        // Runs inside grid cells by slew and load, kept until the cell is judged or split
+        std::map<std::pair<double, double>, SwitchingResult> inside;
     };
 
     // One state of a disable arc and its runs, one for each slew
@@ -226,7 +238,8 @@ private:
     void sweep_disables(const std::vector<double>& slews);
     bool interval_misses(const std::map<std::size_t, Interval>& runs) const;
     void add_midpoint_loads(CellResult& result);
-    void add_midpoint_slews(CellResult& result);
+    Split cell_misses(const CellResult& result, std::size_t slew, std::size_t load) const;
+    void add_cell_midpoints(CellResult& result);
     void assemble(CellResult& result, const std::vector<std::vector<std::vector<SwitchingResult>>>& free_runs);
 };
 
@@ -235,6 +248,18 @@ private:
 // transition at the two loads around it, CENTRES the same states at the
 // midpoint. States with no transition table are judged on their delay.
 bool midpoint_misses(const std::vector<StateTable>& neighbours, const std::vector<StateTable>& centres);
+
+// Axis that a grid cell is split on, judged on the written table (the slowest
+// state at each point) for a delay or a transition of either output edge.
+// CORNERS holds each state at the cell's four corners [slew][load], EDGES at
+// the slew midpoint on both loads [1][2], CENTRES at the cell's midpoint
+// [1][1]; SLEW_SHARE and LOAD_SHARE place the midpoint in its intervals. A
+// missed slew midpoint splits the slews. A missed centre splits the axis whose
+// share of its error is larger: the slews' share is the error of the slew
+// midpoints taken across to the centre's load, and the loads' share is the
+// rest. The worst error decides.
+CellVerdict cell_split(const std::vector<StateTable>& corners, const std::vector<StateTable>& edges,
+                       const std::vector<StateTable>& centres, double slew_share, double load_share);
 
 // Row of the middle slew in the grid; an error when the grid lacks it
 std::size_t middle_row(const CellResult& result);

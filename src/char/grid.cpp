@@ -53,12 +53,17 @@ bool steps_within(const std::vector<double>& values, double ratio)
     return true;
 }
 
-bool misses(double interpolated, double simulated)
+double miss_ratio(double interpolated, double simulated)
 {
     if (!std::isfinite(interpolated) || !std::isfinite(simulated))
-        return true;
+        return INFINITY;
     double allowed = std::max(table_error_fraction * std::fabs(simulated), table_error_seconds);
-    return std::fabs(interpolated - simulated) > allowed;
+    return std::fabs(interpolated - simulated) / allowed;
+}
+
+bool misses(double interpolated, double simulated)
+{
+    return miss_ratio(interpolated, simulated) > 1;
 }
 
 double round_significant(double value, int digits)

@@ -28,6 +28,10 @@ std::vector<double> load_grid(double first, double last, double ratio = max_load
 // True when every step between neighbours is at most the ratio
 bool steps_within(const std::vector<double>& values, double ratio = max_load_ratio);
 
+// Error of an interpolated value against the simulated one, as a fraction
+// of 5 % or 2 ps, whichever is larger; infinite when either is not a number
+double miss_ratio(double interpolated, double simulated);
+
 // True when an interpolated value misses the simulated one by more than
 // 5 % or 2 ps, whichever is larger
 bool misses(double interpolated, double simulated);

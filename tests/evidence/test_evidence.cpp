@@ -3095,9 +3095,8 @@ struct EdgeTimes {
     double transition[2] = {0, 0};
 };
 
-// Longest time step of the bench. The characteriser's step of a hundredth of the window put the
-// crossings of hdll nand2_1 at a 1.05 ns slew 0.2 to 0.3 ps early, and 5 ps brings them within
-// 0.03 ps of a 0.5 ps step.
+// Longest time step of the bench, as the characteriser's. At a 1.05 ns slew into hdll nand2_1,
+// 5 ps holds the crossings within 0.03 ps of a 0.5 ps step.
 constexpr double bench_step = 5e-12;
 
 // One ngspice session a cell: every state of every combinational arc side by side on one ramp,
