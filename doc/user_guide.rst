@@ -590,28 +590,64 @@ checked in turn, and after four rounds with a miss the cell fails. Grid values
 are rounded to six significant digits before they are simulated, so the
 written index is the simulated one.
 
-In the ``make libs`` run at 7c6fed4 (2026-12-21,
-``build/char/*/tt/runs.log``), the slew check added 1.1166 ns, between
-0.733198 and 1.5 ns, to hd ``inv_8``, ``nand2_1`` and ``xnor2_1`` and to hdll
-``inv_8`` and ``nand2_1``, whose falling delays bend there. Every other cell
-kept the 8 geometric slews. hd ``inv_8`` has 14 loads up to 1.1353 pF and hdll
-``inv_8`` 13 loads up to 0.7943 pF, and the load check added no load in
-either kit.
+In the characterisation at b2b0ed7 (``make full-hd full-hdll JOBS=2``,
+2026-12-21, ``build/char/*/tt/runs.log``), the grid check added 1.1166 ns,
+between 0.733198 and 1.5 ns, to hd ``inv_8``, ``nand2_1`` and ``xnor2_1`` and
+to hdll ``inv_8`` and ``nand2_1``, whose falling delays bend there, and no
+other point. Every other cell kept the 8 geometric slews. hd ``inv_8`` has 14
+loads up to 1.13536 pF and hdll ``inv_8`` 13 loads up to 0.794387 pF, and no
+load was added in either kit.
 
 ``Evidence.TablesBetweenGridPoints`` judges the committed full libraries at
-points that the characterisation never simulated: the geometric middle of
-every slew interval crossed with the geometric middle of every load interval,
-for every table of every combinational arc. Each state that the arc holds is
-run directly in ngspice, one session a cell with every state side by side,
-and the table must lie within 5 % or 2 ps of the slowest state's delay and of
-that state's transition. The bench also runs four grid points a cell, around
-the middle load in the slowest slew interval. Its longest time step is 5 ps, as the
-characteriser's is, and lies within 0.03 ps of a 0.5 ps step (hdll
-``nand2_1`` at 1.05 ns and 0.67 fF, in a probe of 2026-12-21). In the ``.ci/run`` at 7c6fed4 (2026-12-21), the worst
-of 5,432 hd values between grid points was ``inv_8`` A ``cell_fall`` at
-0.5126 ns and 13.15 fF, 2.38 ps of 2.44 ps allowed, and the worst of 5,132 hdll values was ``inv_8`` A ``cell_fall`` at
-0.5126 ns and 7.93 fF, 1.80 ps of 2 ps. On the grid the tables lay within
-0.17 ps (hd) and 0.29 ps (hdll) of the bench.
+points that the characterisation never simulated, two inside every grid cell
+of every table of every combinational arc: the geometric middle of the slew
+interval and of the load interval, and the arithmetic middle of the slew
+interval 0.4 of the way through the load interval in log terms. The second
+lies where the errors of both axes add up against the least allowance, below
+the centre in load because the allowance grows with the delay. Each state
+that the arc holds is run directly in ngspice, one session a cell with every
+state side by side, and the table must lie within 5 % or 2 ps of the slowest
+state's delay and of that state's transition. The bench also runs four grid
+points a cell, around the middle load in the slowest slew interval. Its
+longest time step is 5 ps, as the characteriser's is, and lies within 0.03 ps
+of a 0.5 ps step (hdll ``nand2_1`` at 1.05 ns and 0.67 fF, in a probe of
+2026-12-21).
+
+.. list-table:: Worst table value between grid points, bench run of 2026-12-21 on the libraries of b2b0ed7
+   :header-rows: 1
+
+   * - Kit
+     - Points
+     - Values
+     - Worst
+     - Error (ps)
+     - Allowed (ps)
+   * - hd
+     - geometric middles
+     - 5,432
+     - ``inv_8`` A ``cell_fall``, 0.5126 ns, 13.15 fF
+     - 2.254
+     - 2.436
+   * - hd
+     - slew middles, 0.4 through the loads
+     - 5,432
+     - ``inv_8`` A ``cell_fall``, 0.5458 ns, 12.39 fF
+     - 2.206
+     - 2.316
+   * - hdll
+     - geometric middles
+     - 5,132
+     - ``inv_8`` A ``cell_fall``, 0.5126 ns, 7.93 fF
+     - 1.712
+     - 2
+   * - hdll
+     - slew middles, 0.4 through the loads
+     - 5,132
+     - ``inv_8`` A ``cell_fall``, 0.5458 ns, 7.46 fF
+     - 1.675
+     - 2
+
+On the grid the tables and the bench agreed within 1e-13 ps.
 
 Screening side states
 ~~~~~~~~~~~~~~~~~~~~~
@@ -938,7 +974,7 @@ ends with it. Each kit's section gives, for each launch, every stage's delay
 and output slew from OpenSTA beside ngspice, the delay of the net after it,
 and the delay that the kit's own library gives for the same stage.
 
-.. list-table:: Path delay, ``make path-report`` at NEWCOMMIT (2026-12-21)
+.. list-table:: Path delay, ``make path-report`` at b2b0ed7 (2026-12-21)
    :header-rows: 1
 
    * - Kit
