@@ -579,24 +579,24 @@ slowest-slew row. A load midpoint that misses becomes a load at every slew.
 Then every grid cell, the rectangle between two neighbouring slews and two
 neighbouring loads, is checked at three points: the midpoint of its slew
 interval on each of its two loads, and its centre, the midpoint of both
-intervals, where the errors of the two axes add up. A cell whose slew midpoint
-misses gains that slew. A cell whose centre alone misses gains the midpoint of
-the axis with the larger share of the error. The slews' share is the error of
-the two slew midpoints, interpolated to the centre's load, and the loads'
-share is the rest. When several tables of a cell miss, the largest miss as a
-fraction of its bound decides. A new slew takes its runs from the slew
-midpoints as its row, and a new load is swept at every slew. The new cells are
-checked in turn, and after four rounds with a miss the cell fails. Grid values
-are rounded to six significant digits before they are simulated, so the
-written index is the simulated one.
+intervals, where the errors of the two axes add up. A cell that misses gains
+the midpoint of one axis. A slew midpoint that misses counts for the slews,
+and a centre that misses counts for the axis with the larger share of its
+error. The slews' share is the error of the two slew midpoints, interpolated
+to the centre's load, and the loads' share is the rest. The largest miss in
+the cell, over every table and as a fraction of its bound, gives the axis. A
+new slew takes its runs from the slew midpoints as its row, and a new load is
+swept at every slew. The new cells are checked in turn, and after four rounds
+with a miss the cell fails. Grid values are rounded to six significant digits
+before they are simulated, so the written index is the simulated one.
 
-In the characterisation at b2b0ed7 (``make full-hd full-hdll JOBS=2``,
-2026-12-21, ``build/char/*/tt/runs.log``), the grid check added 1.1166 ns,
-between 0.733198 and 1.5 ns, to hd ``inv_8``, ``nand2_1`` and ``xnor2_1`` and
-to hdll ``inv_8`` and ``nand2_1``, whose falling delays bend there, and no
-other point. Every other cell kept the 8 geometric slews. hd ``inv_8`` has 14
-loads up to 1.13536 pF and hdll ``inv_8`` 13 loads up to 0.794387 pF, and no
-load was added in either kit.
+In the ``make libs JOBS=6`` run at 83f2bc8 (2026-12-21, the line that ``char``
+prints for each cell), the grid check added 1.1166 ns, between 0.733198 and
+1.5 ns, to hd ``inv_8``, ``nand2_1`` and ``xnor2_1`` and to hdll ``inv_8`` and
+``nand2_1``, whose falling delays bend there, and no other point. Every other
+cell kept the 8 geometric slews. hd ``inv_8`` has 14 loads up to 1.13536 pF
+and hdll ``inv_8`` 13 loads up to 0.794387 pF, and no load was added in either
+kit.
 
 ``Evidence.TablesBetweenGridPoints`` judges the committed full libraries at
 points that the characterisation never simulated, two inside every grid cell
@@ -613,7 +613,7 @@ longest time step is 5 ps, as the characteriser's is, and lies within 0.03 ps
 of a 0.5 ps step (hdll ``nand2_1`` at 1.05 ns and 0.67 fF, in a probe of
 2026-12-21).
 
-.. list-table:: Worst table value between grid points, bench run of 2026-12-21 on the libraries of b2b0ed7
+.. list-table:: Worst table value between grid points, ``.ci/run`` at 83f2bc8 (2026-12-21)
    :header-rows: 1
 
    * - Kit
@@ -647,7 +647,7 @@ of a 0.5 ps step (hdll ``nand2_1`` at 1.05 ns and 0.67 fF, in a probe of
      - 1.675
      - 2
 
-On the grid the tables and the bench agreed within 1e-13 ps.
+In the same run the tables and the bench agreed within 1e-13 ps on the grid.
 
 Screening side states
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1136,34 +1136,34 @@ minutes on 2 cores.
      - Time
    * - ``tool``
      - the package check, configure and build
-     - 264 s
+     - 321 s
    * - ``unit``
      - ``ctest``
-     - 84 s
+     - 97 s
    * - ``extract``
      - ``signoff extract`` for both kits
-     - 7 s
+     - 6 s
    * - ``sample``
      - the CI sample of both kits, one kit a worker
-     - 471 s
+     - 903 s
    * - ``own-checks``
      - OpenSTA, Yosys, annotate, merge timing and ``chalk_evidence``
-     - 743 s
+     - 1,160 s
    * - ``path``
      - ``scripts/check-path`` on the committed libraries of both kits
-     - 30 s
+     - 37 s
    * - ``signoff``
      - ``signoff run`` on the four configurations and the evidence after it
-     - 60 s
+     - 77 s
 
-The times are those of ``.ci/run`` at 7c6fed4 on a fresh clone with an empty
+The times are those of ``.ci/run`` at 83f2bc8 on a fresh clone with an empty
 ``HOME``, held to 2 cores with ``taskset -c 0,1`` while ``make libs`` ran on
-six of the machine's other cores (2026-12-21, 1,659 s in all). Of the
+six of the machine's other cores (2026-12-21, 2,601 s in all). Of the
 ``signoff`` stage, the ``faults`` check of ``signoff/hdll-sample.toml`` took
-21 s in that run. Of ``own-checks``, ``Evidence.TablesBetweenGridPoints`` took
-371 s (178 s hd, 193 s hdll), and
+26 s in that run. Of ``own-checks``, ``Evidence.TablesBetweenGridPoints`` took
+771 s (397 s hd, 374 s hdll), and
 ``CheckPathRun.ReportThatDiffersFromTheRunFails``, which runs the whole path
-once more on a copy of the project, 20 s.
+once more on a copy of the project, 26 s.
 
 The build compiles through ccache, into ``build/ccache``. Sign-off builds each
 planted fault in a copy of the project, configuring a ``build-fault`` folder
@@ -1183,8 +1183,8 @@ under ``env -i`` and ``taskset -c 4,5``, 2026-12-20), where the same check took
 
 ``make libs`` reproduces the committed libraries byte for byte. The command
 in a library's header leaves out ``--jobs``, because the worker count changes
-no number. ``make libs JOBS=6`` at 7c6fed4, in a fresh clone held to six
-cores (2026-12-21, about 25 minutes beside a run of ``.ci/run``), left every
+no number. ``make libs JOBS=6`` at 83f2bc8, in a fresh clone held to six
+cores (2026-12-21, 43 minutes beside a run of ``.ci/run``), left every
 committed library, timing view, sample and measurement file and
 ``reports/twins.md`` equal under ``cmp``. The two files that it changed were
 ``reports/capacitance.md`` and ``reports/path.md``, in the line that names

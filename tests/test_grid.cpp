@@ -379,6 +379,20 @@ TEST(CellSplit, WorstErrorDecidesBetweenDelayAndTransition)
     EXPECT_NEAR(verdict().ratio, 1.2, 1e-9);
 }
 
+TEST(CellSplit, WorstErrorDecidesBetweenSlewMidpointAndCentre)
+{
+    // Miss a slew midpoint by 1.1 of the bound and the centre by 1.2, mostly on its loads
+    CellValues cell{{{10, 10}, {10, 10}}, {12.2, 10}, 12.4};
+    EXPECT_EQ(judge_cell({cell}).split, Split::load);
+    EXPECT_NEAR(judge_cell({cell}).ratio, 1.2, 1e-9);
+
+    // Miss the slew midpoint by 1.3 and the centre by 1.1, on the other side and mostly on its loads
+    cell.edges[0] = 12.6;
+    cell.centre = 7.8;
+    EXPECT_EQ(judge_cell({cell}).split, Split::slew);
+    EXPECT_NEAR(judge_cell({cell}).ratio, 1.3, 1e-9);
+}
+
 TEST(CellSplit, SlowestStateAtEachPointInEitherOrder)
 {
     // Judge the slower state, which misses by 2.5 ps; the faster one holds

@@ -254,10 +254,11 @@ bool midpoint_misses(const std::vector<StateTable>& neighbours, const std::vecto
 // CORNERS holds each state at the cell's four corners [slew][load], EDGES at
 // the slew midpoint on both loads [1][2], CENTRES at the cell's midpoint
 // [1][1]; SLEW_SHARE and LOAD_SHARE place the midpoint in its intervals. A
-// missed slew midpoint splits the slews. A missed centre splits the axis whose
-// share of its error is larger: the slews' share is the error of the slew
-// midpoints taken across to the centre's load, and the loads' share is the
-// rest. The worst error decides.
+// slew midpoint that misses counts for the slews. A centre that misses counts
+// for the axis with the larger share of its error: the slews' share is the
+// error of the slew midpoints interpolated to the centre's load, and the
+// loads' share is the rest. The largest miss, as a fraction of its bound,
+// gives the axis.
 CellVerdict cell_split(const std::vector<StateTable>& corners, const std::vector<StateTable>& edges,
                        const std::vector<StateTable>& centres, double slew_share, double load_share);
 
