@@ -329,6 +329,24 @@ TEST(CellSplit, CentreJustPastTheBoundSplitsTheLoads)
     EXPECT_NEAR(judge_cell({flat_cell(0, 2.001)}).ratio, 1.0005, 1e-9);
 }
 
+TEST(CellSplit, InterpolatesUnequalCornersAtTheGivenShares)
+{
+    // Put the centre 0.3 through the slews and 0.6 through the loads: 16 and 29 ps on the two
+    // loads, 23.8 ps at the centre. Swapped shares would give 26.8 ps there and 22 ps on the
+    // light load, both misses.
+    CellValues cell{{{10, 20}, {30, 50}}, {16, 29}, 23.8 - 1.9};
+    auto judge = [&] {
+        return cell_split({corner_table(cell)}, {edge_table(cell)}, {centre_table(cell)}, 0.3, 0.6);
+    };
+    EXPECT_EQ(judge().split, Split::none);
+    EXPECT_NEAR(judge().ratio, 0.95, 1e-9);
+    cell.centre = 23.8 + 2.001;
+    EXPECT_EQ(judge().split, Split::load);
+    cell.centre = 23.8;
+    cell.edges[1] = 29 - 2.001;
+    EXPECT_EQ(judge().split, Split::slew);
+}
+
 TEST(CellSplit, SlewMidpointJustPastTheBoundSplitsTheSlews)
 {
     // Miss on one load only, with the centre inside its bound
