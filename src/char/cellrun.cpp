@@ -122,13 +122,19 @@ StateTable edge_table(const std::vector<std::vector<const SwitchingResult*>>& po
     return table;
 }
 
-// Midpoints of the intervals whose lower end is not checked yet, rounded as the grid is
+// Midpoint of the interval above INDEX, rounded as the grid is
+double interval_middle(const std::vector<double>& axis, size_t index)
+{
+    return round_significant((axis[index] + axis[index + 1]) / 2);
+}
+
+// Midpoints of the intervals whose lower end is not checked yet
 std::vector<double> open_midpoints(const std::vector<double>& axis, const std::set<double>& checked)
 {
     std::vector<double> middles;
     for (size_t index = 0; index + 1 < axis.size(); ++index)
         if (!checked.count(axis[index]))
-            middles.push_back(round_significant((axis[index] + axis[index + 1]) / 2));
+            middles.push_back(interval_middle(axis, index));
     return middles;
 }
 
@@ -997,8 +1003,8 @@ void CellRun::add_midpoint_loads(CellResult& result)
 
 Split CellRun::cell_misses(const CellResult& result, size_t slew, size_t load) const
 {
-    double slew_middle = round_significant((result.slews[slew] + result.slews[slew + 1]) / 2);
-    double load_middle = round_significant((result.loads[load] + result.loads[load + 1]) / 2);
+    double slew_middle = interval_middle(result.slews, slew);
+    double load_middle = interval_middle(result.loads, load);
     double slew_share = (slew_middle - result.slews[slew]) / (result.slews[slew + 1] - result.slews[slew]);
     double load_share = (load_middle - result.loads[load]) / (result.loads[load + 1] - result.loads[load]);
     std::pair<double, double> centre{slew_middle, load_middle};
@@ -1042,9 +1048,6 @@ void CellRun::add_cell_midpoints(CellResult& result)
     auto cell_of = [&](size_t slew, size_t load) {
         return Cell{result.slews[slew], result.slews[slew + 1], result.loads[load], result.loads[load + 1]};
     };
-    auto middle_of = [](const std::vector<double>& axis, size_t index) {
-        return round_significant((axis[index] + axis[index + 1]) / 2);
-    };
     for (int round = 0;; ++round) {
         std::vector<std::pair<size_t, size_t>> open;
         for (size_t slew = 0; slew + 1 < result.slews.size(); ++slew)
@@ -1060,10 +1063,10 @@ void CellRun::add_cell_midpoints(CellResult& result)
         // Simulate the midpoint of every open cell and its slew midpoints on both loads, once each
         std::set<std::pair<double, double>> wanted;
         for (const auto& [slew, load] : open) {
-            double slew_middle = middle_of(result.slews, slew);
+            double slew_middle = interval_middle(result.slews, slew);
             wanted.insert({slew_middle, result.loads[load]});
             wanted.insert({slew_middle, result.loads[load + 1]});
-            wanted.insert({slew_middle, middle_of(result.loads, load)});
+            wanted.insert({slew_middle, interval_middle(result.loads, load)});
         }
         for (auto& probe : probes_) {
             if (!swept(probe))
@@ -1101,7 +1104,7 @@ void CellRun::add_cell_midpoints(CellResult& result)
         // Renumber every run for the new slews, then add the new loads
         std::vector<double> slews = result.slews;
         for (size_t slew : split_slews)
-            slews.push_back(middle_of(result.slews, slew));
+            slews.push_back(interval_middle(result.slews, slew));
         std::sort(slews.begin(), slews.end());
         for (auto& probe : probes_) {
             std::map<std::pair<size_t, double>, SwitchingResult> grid;
@@ -1112,7 +1115,7 @@ void CellRun::add_cell_midpoints(CellResult& result)
             probe.grid = std::move(grid);
         }
         for (size_t load : split_loads)
-            result.loads.push_back(middle_of(result.loads, load));
+            result.loads.push_back(interval_middle(result.loads, load));
         std::sort(result.loads.begin(), result.loads.end());
         result.slews = slews;
         result.slews_added += static_cast<int>(split_slews.size());
@@ -1379,7 +1382,7 @@ CellResult CellRun::run()
     screen(result);
 
     // Sweep the grid in every state kept, then split load intervals that interpolate badly on the slowest row
-    // and slew intervals that do so at any load
+    // and grid cells that do so at their slew midpoints or centres
     sweep_grid(result.slews, result.slews.size(), result.loads, "grid");
     add_midpoint_loads(result);
     add_cell_midpoints(result);

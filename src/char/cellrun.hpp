@@ -148,7 +148,7 @@ private:
         std::map<std::pair<std::size_t, double>, SwitchingResult> grid;
         std::vector<SwitchingResult> held;
 
-        // Runs inside grid cells by slew and load, kept until the cell is judged or split
+        // Runs inside grid cells by slew and load, from which a split takes its new grid points
         std::map<std::pair<double, double>, SwitchingResult> inside;
     };
 
