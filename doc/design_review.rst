@@ -257,6 +257,275 @@ the reviewers' own.
      - Fix, or reason for none
      - Covered by
    * - 15
+     - The disable of finding 11 measured the fixture. With 200 kΩ to the
+       opposite rail, chosen to keep the driven output within 5 % of its
+       rail, the hd ``ebufn_2`` ``three_state_disable`` ``cell_rise`` ran
+       from 276 ps to 3.02 ns along the load axis, the RC of the resistor and
+       the load, against the kit's flat 47 to 159 ps.
+     - high
+     - The disable is the driver's turn-off. A source holds Z at 10 % of the
+       swing from its driven rail, and the delay runs from TE_B's threshold
+       crossing until the current into that source has fallen to 10 % of its
+       value before the edge. The load plays no part, so the tables are
+       written over slew alone, on a one-variable template of their own. A
+       point whose current never falls to 10 % in its window fails its arc,
+       and a negative delay keeps its sign.
+     - ``DisableRecords``, ``DisableTables``,
+       ``ThreeStateRun.DisableEdgesComeFromTheirOwnLevels`` (both edges
+       worked out on a test cell whose edges differ),
+       ``ThreeStateRun.CurrentThatNeverFallsFailsItsDisableAlone``,
+       ``ThreeStateCommand.WritesEnableDisableAndOutputCapacitance`` (OpenSTA
+       and Yosys read the one-variable tables with no warning) and
+       ``Evidence.DisableAgainstSecondSimulation``
+   * - 16
+     - OpenSTA 3.1.0 keeps the slew of a ``when`` arc that a tie constant
+       disables (``xnor2_1`` B to Y with A tied high: 258 ps where the enabled
+       arc gives 122 ps), and the next stage comes out slow.
+     - medium
+     - No table can correct it. ``reports/path.md`` gives OpenSTA's and
+       ngspice's slew at every stage output, names each stage whose slew in
+       OpenSTA differs from the enabled arc's by more than 5 %, with the
+       effect on the next stage, and the user guide states the behaviour.
+     - ``PathJudge.SlewFlagAtFivePercentOfTheEnabledArc``,
+       ``PathJudge.SlewEffectAgainstAHandCalculation``,
+       ``PathSta.PrintsEveryPinAndArcOfBothLaunches``; the run of
+       ``scripts/check-path`` in CI
+   * - 17
+     - The written libraries have no ``sdf_cond``, so the SDF round trip
+       applies one ``when`` arc's delay to both.
+     - high
+     - The characteriser writes ``sdf_cond`` beside every ``when``, and
+       OpenSTA writes the path's SDF with 6 digits in ns. The read-back
+       arrivals must agree within 0.1 ps at every stage pin.
+     - ``SdfCondition`` and
+       ``CharacteriserTiming.WhenArcsCarrySdfCondAndOtherArcsNameTheirStates``;
+       ``PathSta.SdfRoundTripAgreesWithSdfCond`` and
+       ``PathSta.SdfRoundTripMovesArrivalsWithoutSdfCond``;
+       ``PathJudge.SdfRoundTripAtTheTenthOfAPicosecond``; the run of
+       ``scripts/check-path`` in CI
+   * - 18
+     - A timing view shifted by the rise and fall values is read with the
+       range ends that OpenSTA adds on max and min paths.
+     - high
+     - The view keeps ``capacitance``, ``rise_capacitance`` and
+       ``fall_capacitance`` on a three-state output and drops its ranges, and
+       the shift uses the rise and fall values, which OpenSTA ranks first
+       among those.
+     - ``TimingView.ShiftsEachEdgeByItsOwnCapacitance``;
+       ``TimingViewSta.HdEbufnTimesAsSignedOff`` and
+       ``TimingViewSta.HdllEbufnTimesAsSignedOff`` (both edges, min and max,
+       within 0.1 %); ``TimingViewSta.UnshiftedHdCopyIsCaught``
+   * - 19
+     - The kit's own library already holds Z's offset in its index, so a
+       shift or an annotation of Z moves the stage ten times the study's
+       effect.
+     - high
+     - The kit's library is timed as shipped on the path, never through a
+       timing view. That ``annotate`` changes input pins only, with a
+       ``report_dcalc`` of the annotated kit library, comes with the study,
+       which is not built yet.
+     - ``scripts/check-path`` (the kit library's column of
+       ``reports/path.md``); the study for ``annotate``
+   * - 20
+     - ``collect`` could not equal ``char --jobs`` byte for byte, and a whole
+       kit was refused over one failed job.
+     - medium
+     - Not built yet: ``collect`` follows ``char``'s rule for a failed job,
+       and equality is shown with ``chalk-table diff``.
+     - ``chalk:char:list-jobs``
+
+Review of the receiver models and unshipped corners
+---------------------------------------------------
+
+At the fourth turn the plan gained the receiver capacitance models and the
+skewed corners ``sf`` and ``fs``. The review of that part gave three findings,
+and a fourth came from a run of ``signoff lock``. The figures in rows 21 and
+22 are the reviewer's own, and row 24 quotes the lock check's message.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - A second receiver capacitance taken as the charge from the delay
+       threshold to 80 % of an ideal ramp reached 80 % at hd ``inv_8`` A
+       13.8 % early under a 30 ps ramp through 3 kΩ, because the Miller
+       charge arrives inside the window under a resistive driver.
+     - high
+     - Not built yet: the two capacitances are fitted to a ramp through a
+       resistor at each grid point, and the charge windows are the first
+       guess and a control.
+     - ``chalk:R16:receiver-models``
+   * - 22
+     - A pin left out of a cell when its receiver model misses leaves the
+       function naming an unknown port, and OpenSTA gives warning 1130.
+     - high
+     - Not built yet: a miss leaves out only that arc's receiver groups,
+       listed by name with the measured error.
+     - ``chalk:R16:receiver-models``
+   * - 23
+     - The plan called the skewed corners' limits files locked while the
+       lock held only the tt, ss and ff files.
+     - medium
+     - The lock holds ``signoff/hd-skew.limits.toml`` and
+       ``signoff/hdll-skew.limits.toml``, and the project holds copies of
+       both. No configuration includes them until the skewed corners are
+       built.
+     - sign-off's ``lock`` check in every configuration; the corners
+       themselves wait on ``chalk:R16:extra-corners``
+   * - 24
+     - A file added to the lock fails every ``signoff run`` of a project
+       that has not copied it yet ("2 of 6 locked files are missing or
+       changed"), so a lock change made during another issue turns that
+       issue's CI red.
+     - medium
+     - A lock change lands with the issue that copies it, and that issue is
+       taken first. The two skewed limits files were copied unchanged
+       from the shared lock ahead of the timed path.
+     - sign-off's ``lock`` check, which passed with 0 of 6 locked files
+       missing or changed in ``signoff lock`` on 2026-12-20 and passes in
+       every ``signoff run`` of CI
+
+Own findings
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - At fast ramps the switching capacitance falls below the held one,
+       because the free output bumps towards the input through the gate-drain
+       capacitance (hd ``inv_8`` A, rising, 10 ps, 0.5 fF: 14.05 fF switching,
+       17.18 fF held, ``make libs`` run of 2026-12-19). A range from the least
+       held value would not hold every measured case.
+     - medium
+     - Each range runs from the least to the greatest of every switching and
+       held case of its edge.
+     - ``capacitance.csv`` and ``pins.csv`` of each run
+   * - 2
+     - hd ``inv_8`` reaches its ``max_transition`` at 1.1353 pF in the
+       project's own runs (``make libs`` run of 2026-12-19), so the 1.9
+       rule gives 14 loads rather than the 13 the plan expected; hdll needs
+       13 up to 0.7943 pF.
+     - low
+     - None needed: the count follows the rule.
+     - ``Evidence.MaxCapacitanceAgainstDirectRun``
+   * - 3
+     - A result line with a point index beyond the range of an int was read as
+       a negative point and indexed past the end of a vector.
+     - medium
+     - The reader refuses such an index, and reads numbers with the Liberty
+       number parser, which also refuses hex.
+     - ``Records.PointIndexTooLargeForAnInt``, ``Records.GarbledNumbersFail``
+   * - 4
+     - Yosys's ``abc`` cannot map any design with a library that holds only an
+       inverter (``Current library is not available``).
+     - low
+     - Every written library holds ``buf_1`` and ``nand2_1`` beside the study
+       cells (finding 12 of the revised review).
+     - ``scripts/check-yosys-map`` on every written library
+   * - 5
+     - OpenSTA applies ``slew_derate_from_library`` only where it reduces a
+       wire with resistance, so the kit path of ``scripts/check-kit-sta``,
+       with bare loads, timed a merged hdll library with its derate line
+       deleted exactly as before (``scripts/check-merge-timing`` probe of
+       2026-12-20).
+     - high
+     - The merge timing check puts the same RC wire on every net and sets
+       the port slews to zero. With the derate line deleted, the same probe
+       moved the hdll path by 16.6 % at its first stage.
+     - ``scripts/check-merge-timing`` and its tests; the fault
+       ``writer_drops_derate``
+   * - 6
+     - Two bytes, NUL and 0xFF, made the flex scanner read past the end of its
+       transition table under AddressSanitizer (``make fuzz``, 2026-12-19,
+       after 2,241 runs).
+     - medium
+     - The scanner refuses control bytes with their position and uses flex's
+       ``full`` tables.
+     - ``tests/cases/bad/fuzz_nul_ff.lib`` in ``BadInput``
+   * - 7
+     - A table whose values stand in one string, or in strings that follow
+       the second index, has the right count but not the rows that OpenSTA
+       reads.
+     - low
+     - ``validate`` checks one string for each point of every axis but the
+       last, each as long as the last index.
+     - ``tests/cases/bad/values_one_row.lib`` and ``values_by_column.lib``
+   * - 8
+     - ``scripts/check-annotate`` took the ``capacitance`` of a library's
+       ``wire_load`` groups for a pin attribute that the ``rise_fall``
+       variant had kept. It showed once the CI sample carried ``ebufn_2``
+       Z's rise and fall values and the variant first got that far.
+     - medium
+     - The script looks for attributes of another form inside ``pin`` groups
+       only.
+     - ``CheckAnnotate.PassesWithTheUnfilledVariantsListed``, which needs the
+       ``rise_fall`` variants to pass
+   * - 9
+     - The evidence test of the slew-window value kept a reference to a map
+       that was a temporary, and crashed in one build.
+     - medium
+     - The test keeps its own copy.
+     - ``Evidence.SlewWindowFromPrintedCharge``
+   * - 10
+     - The enable delay of ``ebufn_2`` depends on how long Z sat at the far
+       rail before the enabling edge (hdll, 85.6 ps, 1.59 fF: 88.0 ps after a
+       0.1 ns hold, 97.7 ps from the operating point). With a 0.1 ns hold,
+       sign-off's ``arcs`` check missed by 4.6 ps (runs of 2026-12-20).
+     - high
+     - The bench holds Z at the far rail for 1.5 ns, as sign-off's own bench
+       does, and the user guide says so.
+     - Sign-off's ``arcs`` check of ``ebufn_2`` in both full libraries and
+       samples
+   * - 11
+     - The path writer and the path judge each declared a ``PinRow`` in
+       ``chalk::path`` with other members. Both built and passed their tests
+       apart, and linked into one library they broke the one-definition rule,
+       which no compiler or linker reports.
+     - high
+     - The writer's row is ``MeasuredPin``, and the judge's reader is the one
+       reader of pin tables.
+     - ``PathMeasure`` and ``PathJudge`` unit tests in one binary
+   * - 12
+     - The committed libraries named no side states under an arc without
+       ``when``, so a path tie at ``a2bb2o_1`` B1, whose function gives three
+       sensitizing states, could not be checked against the table, and the
+       first path writer carried an option to write such a stage anyway.
+     - high
+     - The characteriser names the side states its tables hold in a comment
+       at the top of each such group, the libraries were written again, and
+       the option was taken out, so a tie that the library does not name is
+       always refused.
+     - ``CharacteriserTiming.WhenArcsCarrySdfCondAndOtherArcsNameTheirStates``
+       and ``TieCheck.CommittedLibrariesHoldThePathTies``
+   * - 13
+     - The timing view keeps ``max_capacitance``, which bounds the external
+       load, while OpenSTA checks it against the load with Z's own
+       capacitance in it. At 135 fF external the hd view was reported over
+       its 138.155 fF limit (141.361 fF, an OpenSTA probe of 2026-12-20).
+     - low
+     - None: the view changes the load index and the ranges only. The user
+       guide states the early flag.
+     - The user guide, "Timing view of three-state outputs"
+   * - 14
+     - Falling delays of ``inv_8``, ``nand2_1`` and ``xnor2_1`` bend between
+       0.733 and 1.5 ns; hd ``inv_8`` read 3.3 ps fast at 1.0487 ns, 13.15 fF.
+     - high
+     - Slew intervals gain midpoints where tables miss.
+     - ``Evidence.TablesBetweenGridPoints``; ``CellRunGrid`` tests
+   * - 15
      - hd ``inv_8`` ``cell_fall`` read 2.321 ps fast (2.316 allowed) at
        0.5458 ns, 12.39 fF, slew and load errors adding.
      - low
